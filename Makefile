@@ -1,0 +1,42 @@
+# burin build and checks
+
+PYTHON ?= python3
+BUILD  := build
+
+.PHONY: all setup rtl test signoff check demo clean
+
+all: rtl
+
+# Python packages the scripts import; every tool else comes with the machine image
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+rtl: $(BUILD)/rtl/burin_ctrl.vvp
+
+$(BUILD)/rtl/burin_ctrl.vvp: rtl/burin_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# signoff prints its verdict last; SIGNOFF FAIL exits non-zero
+signoff: rtl
+	signoff run signoff/burin.toml
+
+check: setup
+	$(MAKE) rtl
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)
+
+# controller testbench in Icarus (the ctrl bench of signoff/burin.toml)
+.PHONY: ctrl-bench
+ctrl-bench: $(BUILD)/tb/burin_ctrl_tb.vvp
+	vvp -n $<
+
+$(BUILD)/tb/burin_ctrl_tb.vvp: tb/burin_ctrl_tb.sv rtl/burin_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^

@@ -1,0 +1,17 @@
+burin whole circuit tracking a step of VOC,FBR from 0.75 to 1.4 V
+
+.param voc=0.75 voc_new=1.4 code=8 test=1 ttest=1 test_after=1 trst=2u
+.param vrec0={2*voc} vn0={1.3*voc}
+.include ctrl_cosim.spice
+.include ../ip/burin_top.spice
+.include peh_env.spice
+
+* The step comes at 26.67 ms, in phase with the PEH source, after two samples at the old amplitude.
+ipeh_step VP VN sin(0 {2*3.14159265*150*60n*(voc_new-voc)} 150 26.6667m 0 0)
+
+.tran 0.2u 146.667m 0 5u
+.save v(VREC) v(xtop.H) v(load_en)
+.meas tran h_end find v(xtop.H) at=146.667m
+.meas tran vrec_mean avg v(VREC) from=120m to=146.667m
+.meas tran vrec_err_pct param='(vrec_mean/(2*voc_new)-1)*100'
+.end
