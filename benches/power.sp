@@ -6,21 +6,24 @@ burin control power by state, weighted for fMP 1/64
 .include ../ip/burin_top.spice
 .include peh_env.spice
 
-* TEST falls at 15 ms, after the skip of the second sample, so one-shots 4 to 6 hold one whole sampling cycle
-* (PD on, S/H tracking) and one-shots 7 to 9 a plain harvesting cycle with two flips.
+* supply energy, integrated on a 1 F capacitor
+bpower 0 energy i=-(v(vddh_src)*i(vvddh)+v(vdd_src)*i(vvdd))
+cpower energy 0 1
+rpower energy 0 1t
 
+* TEST falls at 15 ms, after the skip of the second sample, so one-shots 4 to 6 span one whole sampling cycle
+* (PD on, S/H tracking) and one-shots 7 to 9 a plain harvesting cycle with two flips.
 .tran 0.2u 37m 0 5u
-.save v(vbf) i(vvddh) i(vvdd)
+.save v(vbf) v(energy)
 .meas tran t4 when v(vbf)={0.5*vdd} rise=4
 .meas tran t6 when v(vbf)={0.5*vdd} rise=6
 .meas tran t7 when v(vbf)={0.5*vdd} rise=7
 .meas tran t9 when v(vbf)={0.5*vdd} rise=9
-.meas tran q_hv_sample integ i(vvddh) from='t4-10u' to='t6-10u'
-.meas tran q_lv_sample integ i(vvdd) from='t4-10u' to='t6-10u'
-.meas tran q_hv_base integ i(vvddh) from='t7-10u' to='t9-10u'
-.meas tran q_lv_base integ i(vvdd) from='t7-10u' to='t9-10u'
-.meas tran e_sample_uj param='-(vddh*q_hv_sample+vdd*q_lv_sample)*1e6'
-.meas tran e_base_uj param='-(vddh*q_hv_base+vdd*q_lv_base)*1e6'
-.meas tran p_base_uw param='e_base_uj/(t9-t7)'
-.meas tran p_ctrl_uw param='p_base_uw+(e_sample_uj-e_base_uj)*150/64'
+.meas tran e4 find v(energy) when v(vbf)={0.5*vdd} rise=4
+.meas tran e6 find v(energy) when v(vbf)={0.5*vdd} rise=6
+.meas tran e7 find v(energy) when v(vbf)={0.5*vdd} rise=7
+.meas tran e9 find v(energy) when v(vbf)={0.5*vdd} rise=9
+.meas tran p_base_uw param='(e9-e7)/(t9-t7)*1e6'
+.meas tran e_sample_nj param='((e6-e4)-(e9-e7)*(t6-t4)/(t9-t7))*1e9'
+.meas tran p_ctrl_uw param='p_base_uw+e_sample_nj*1e-3*150/64'
 .end

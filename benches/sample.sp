@@ -13,7 +13,6 @@ burin half-cycle VOC sampling in test mode
 .meas tran t_start when v(vbf)={0.5*vdd} rise=3
 .meas tran t_vmp_rise when v(vmp)={0.5*vdd} rise=1
 .meas tran t_vmp_fall when v(vmp)={0.5*vdd} fall=1
-.meas tran vp_peak max v(VP) from=10m to=t_vmp_fall
 .meas tran h_end find v(xtop.H) when v(vbf)={0.5*vdd} rise=5
 .meas tran t_end_cycles param='(t_vmp_fall-t_start)*150'
 .meas tran vt_err_pct param='(h_end/voc-1)*100'
