@@ -1,0 +1,150 @@
+* burin peak detector
+
+.subckt burin_pd tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd
+xcore tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd sum sum burin_pd_core
+.ends burin_pd
+
+* core with the differentiator loop split (sum is the RPD-CPD node, gate the OTA inverting input)
+.subckt burin_pd_core tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd sum gate
+
+* bias, 100 nA from ib only while enabled
+xmsw ib pd_en_h nb VSS sg13_hv_nmos w=1u l=0.5u $ switch, small for leakage
+xmnd nb nb VSS VSS sg13_hv_nmos w=2u l=4u $ 100 nA diode, long for mirror accuracy
+xmnoff nb pd_en_hb VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
+xmn1 pb nb VSS VSS sg13_hv_nmos w=2u l=4u $ 1:1 to the PMOS diode
+xmpd pb pb VDDH VDDH sg13_hv_pmos w=2u l=4u $ unit of every PMOS source below, 100 nA
+xmpoff pb pd_en_h VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u $ minimum, off the signal path
+
+* reference: vref near 1.5 V, vfire 7 mV and varm 150 mV below
+* The fire threshold sits below vref, so at zero slope the fire comparator is decided rather than
+* chattering on its own kickback, and the vpd edge moves earlier by about the lag of Cf and Rs.
+xmpv vref pb VDDH VDDH sg13_hv_pmos w=4u l=4u $ 2 units, 200 nA
+xrfire vref vfire VSS rhigh w=0.5u l=12u $ 36 kohm, 7 mV at 200 nA
+xrarm vfire varm VSS rhigh w=0.5u l=222u $ 700 kohm, arm margin above the settling undershoot
+xmv1 varm varm v1 VSS sg13_hv_nmos w=2u l=2u $ two diodes put vref inside the PMOS pair's range
+xmv2 v1 v1 VSS VSS sg13_hv_nmos w=2u l=2u
+xcvr vref VSS cap_cmim w=36.5u l=36.5u $ 2 pF against comparator kickback
+
+* ground the reference and the OTA tail while disabled
+* Left floating, the diode stack sits in deep subthreshold and the operating point fails.
+xmvoff vref pd_en_hb VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
+xmotoff ot pd_en_hb VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
+
+* input network, Rs and CPD (8 divider units, 20 pF)
+xrs tap pc VSS rhigh w=0.5u l=62u $ 200 kohm, zero at 40 kHz makes the loop a follower above it
+xcpd1 pc sum cap_cmim w=41u l=41u $ divider unit
+xcpd2 pc sum cap_cmim w=41u l=41u
+xcpd3 pc sum cap_cmim w=41u l=41u
+xcpd4 pc sum cap_cmim w=41u l=41u
+xcpd5 pc sum cap_cmim w=41u l=41u
+xcpd6 pc sum cap_cmim w=41u l=41u
+xcpd7 pc sum cap_cmim w=41u l=41u
+xcpd8 pc sum cap_cmim w=41u l=41u
+
+* RPD, 50 Mohm in eight pieces so that its distributed capacitance is simulated
+xrpd1 out rp1 VSS rhigh w=0.5u l=1930u $ 6.3 Mohm each, RPD CPD = 1 ms
+xrpd2 rp1 rp2 VSS rhigh w=0.5u l=1930u
+xrpd3 rp2 rp3 VSS rhigh w=0.5u l=1930u
+xrpd4 rp3 rp4 VSS rhigh w=0.5u l=1930u
+xrpd5 rp4 rp5 VSS rhigh w=0.5u l=1930u
+xrpd6 rp5 rp6 VSS rhigh w=0.5u l=1930u
+xrpd7 rp6 rp7 VSS rhigh w=0.5u l=1930u
+xrpd8 rp7 sum VSS rhigh w=0.5u l=1930u
+
+* bypass RPD above the corner of its line
+* Without Cf the phase lag of the RPD line made the loop ring near 6 kHz and settle for over 1 ms.
+xcf out sum cap_cmim w=16.3u l=16.3u $ 0.4 pF, 20 us lag at the peak
+
+* pull out low while disabled
+* sum follows through RPD with a 1 ms time constant, too slowly to move the tap before SH2 opens, and
+* starts the next enable below vref, so the output settles from above and cannot arm the comparator.
+xmoff out pd_en_hb VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
+
+* OTA, PMOS pair as a quad of unit devices for the common-centroid layout
+xmot ot pb VDDH VDDH sg13_hv_pmos w=24u l=4u $ 12 units, 1.2 uA for 3 MHz unity gain into Cf
+xmo1a od vref ot VDDH sg13_hv_pmos w=10u l=2u $ weak inversion, 40 um2 a side for offset
+xmo1b od vref ot VDDH sg13_hv_pmos w=10u l=2u
+xmo2a out gate ot VDDH sg13_hv_pmos w=10u l=2u
+xmo2b out gate ot VDDH sg13_hv_pmos w=10u l=2u
+xmo3 od od VSS VSS sg13_hv_nmos w=4u l=8u $ long for mirror offset, pole far above 3 MHz
+xmo4 out od VSS VSS sg13_hv_nmos w=4u l=8u
+
+* fire on out above vfire, arm on out below varm
+xcmf out vfire fire pb pd_en_h pd_en_hb VDDH VSS burin_pd_cmp
+xcma varm out arm pb pd_en_h pd_en_hb VDDH VSS burin_pd_cmp
+
+* ready once out is above vfire with the arm comparator released
+* This keeps the enable transient from arming the detector.
+xi1 fire fireb VDDH VSS burin_pd_inv
+xn1 fireb arm setr VDDH VSS burin_pd_nor
+xn2 pd_en_hb readyb ready VDDH VSS burin_pd_nor
+xn3 setr ready readyb VDDH VSS burin_pd_nor
+
+* arm on the rising slope of the tap
+xi2 arm armn VDDH VSS burin_pd_inv
+xn4 armn readyb seta VDDH VSS burin_pd_nor
+xn5 pd_en_hb armb armed VDDH VSS burin_pd_nor
+xn6 seta armed armb VDDH VSS burin_pd_nor
+
+* fire when the slope crosses zero, held until pd_en_h falls
+xn7 armb fireb set VDDH VSS burin_pd_nor
+xn8 pd_en_hb hitb hit VDDH VSS burin_pd_nor
+xn9 set hit hitb VDDH VSS burin_pd_nor
+
+* shift down to VDD
+xmvp vpd hitb VDD VDD sg13_hv_pmos w=2u l=0.5u $ on with 1.08 V of gate drive at -40 C
+xmvn vpd hitb VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* wire loads
+cw1 pc VSS 5f
+cw2 sum VSS 10f
+cw3 gate VSS 5f
+cw4 out VSS 10f
+cw5 vref VSS 10f
+cw6 varm VSS 5f
+cw7 pb VSS 10f
+cw8 vpd VSS 5f
+cw9 vfire VSS 5f
+cw10 ready VSS 5f
+cw11 readyb VSS 5f
+cw12 armed VSS 5f
+cw13 armb VSS 5f
+cw14 hit VSS 5f
+cw15 hitb VSS 5f
+cw16 fire VSS 3f
+cw17 arm VSS 3f
+.ends burin_pd_core
+
+* comparator, y high when a is above b, y low while disabled
+.subckt burin_pd_cmp a b y pb en enb vddh vss
+xmt t pb vddh vddh sg13_hv_pmos w=2u l=4u $ 1 unit, 100 nA
+xma da a t vddh sg13_hv_pmos w=10u l=2u $ as the OTA pair, for offset
+xmb n1 b t vddh sg13_hv_pmos w=10u l=2u
+xmc da da vss vss sg13_hv_nmos w=2u l=4u
+xmd n1 da vss vss sg13_hv_nmos w=2u l=4u
+xme o2 n1 vss vss sg13_hv_nmos w=4u l=4u $ twice the mirror, balanced at 100 nA, no systematic offset
+xmf o2 pb vddh vddh sg13_hv_pmos w=2u l=4u $ 1 unit, 100 nA
+xmg n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
+xmh o2 en vddh vddh sg13_hv_pmos w=0.5u l=0.5u
+xmtoff t enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=0.5u $ threshold near VDDH/2
+xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* wire loads
+cw1 n1 vss 2f
+cw2 o2 vss 2f
+.ends burin_pd_cmp
+
+* hv inverter, P/N 3 for a threshold near VDDH/2
+.subckt burin_pd_inv a y vddh vss
+xp y a vddh vddh sg13_hv_pmos w=1.5u l=0.5u
+xn y a vss vss sg13_hv_nmos w=0.5u l=0.5u
+.ends burin_pd_inv
+
+* hv NOR, series PMOS at twice the inverter width
+.subckt burin_pd_nor a b y vddh vss
+xpa pm a vddh vddh sg13_hv_pmos w=3u l=0.5u
+xpb y b pm vddh sg13_hv_pmos w=3u l=0.5u
+xna y a vss vss sg13_hv_nmos w=0.5u l=0.5u
+xnb y b vss vss sg13_hv_nmos w=0.5u l=0.5u
+.ends burin_pd_nor

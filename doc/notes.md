@@ -38,3 +38,26 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **Timestep too small in the CPAD bench.** An ideal flip switch that opened on coil current stopped the run.
   Fix: a 2 kohm damping resistor and 20 pF across it. A 0 V sense source in the bridge path stopped it again at
   the second flip, and a 1 ohm sense resistor took its place.
+
+## Peak detector and sample-and-hold
+
+- **PD loop oscillated rail to rail near 8 to 10 kHz.** With 100 Mohm of rhigh the resistor's distributed
+  capacitance (about 3 pF) added phase lag. The AC check looked stable only because the comparators sat balanced
+  at the operating point. Fix: RPD 50 Mohm with CPD 20 pF, 0.4 pF across RPD, Rs 200 kohm and a 1.2 uA tail.
+- **Fire comparator chattered at zero slope.** Its kickback into vref is amplified about 50 times at high
+  frequency (CPD over the feedback capacitor). Fix: the fire threshold sits 7 mV below vref, with 2 pF on vref.
+- **The enable transient armed the detector.** The OTA output started at 0 V and undershot by about 80 mV while
+  it settled. Fix: a ready latch (fire and not arm) before arming, the output held low while disabled, and the
+  arm threshold 150 mV below vref.
+- **75 uA while disabled.** Pulling the output high made a reverse path through the PMOS pair into the mirror.
+  Fix: the output is pulled low instead.
+- **Operating point failed with the PD off.** The floating diode stack and tail nodes sat in deep subthreshold.
+  Fix: vref and the tails are grounded while disabled.
+- **First droop run lost 313 mV.** ngspice's default gmin of 1e-12 S on the junctions of H, and the PD left off
+  during tracking. Fix: the PD runs as in a real sample, and the droop deck sets gmin to 1e-15.
+- **PD latches flipped in a single step at reltol 1e-4.** Fix: the sh_pd and droop decks set reltol 1e-5, and
+  5 fF wire loads were added on the latch nodes.
+- **Tap-reset release 2.17 us at ss_cold.** Fix: the rppd delay resistor was cut by 11 %, which gives 1.93 us at
+  ss_cold and 1.17 us at ff_hot.
+- **Bench set-up.** Voltage injection alone was inaccurate above about 1 MHz, because Rs isolates CPD, so the
+  loop benches use Tian's method.
