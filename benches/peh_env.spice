@@ -7,6 +7,11 @@
 .param trim3={floor(code/8)} trim2={floor(code/4)-2*floor(code/8)}
 .param trim1={floor(code/2)-2*floor(code/4)} trim0={code-2*floor(code/2)}
 
+* The transient starts from the initial conditions below (uic), as at power-up with a charged reservoir. XSPICE
+* would cut trtol from 7 to 1 for the controller's sake, which multiplies the steps through every flip, so
+* xtrtol keeps the default.
+.option xtrtol=7
+
 * supplies through 1 ohm and 100 nF
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src VDDH 1

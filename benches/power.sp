@@ -13,7 +13,7 @@ rpower energy 0 1t
 
 * TEST falls at 15 ms, after the skip of the second sample, so one-shots 4 to 6 span one whole sampling cycle
 * (PD on, S/H tracking) and one-shots 7 to 9 a plain harvesting cycle with two flips.
-.tran 0.2u 37m 0 5u
+.tran 0.2u 37m 0 5u uic
 .save v(vbf) v(energy)
 .meas tran t4 when v(vbf)={0.5*vdd} rise=4
 .meas tran t6 when v(vbf)={0.5*vdd} rise=6

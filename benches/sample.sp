@@ -8,7 +8,7 @@ burin half-cycle VOC sampling in test mode
 
 * From reset the one-shots are: flip 1 (VN high), flip 2 (VP high, skip raised), one-shot 3 (Cp reset, the
 * sample starts), the flip at the peak, and one-shot 5 (the next sample's reset, which ends this hold).
-.tran 0.2u 24m 0 5u
+.tran 0.2u 24m 0 5u uic
 .save v(vbf) v(vmp) v(vpd) v(sh) v(xtop.H) v(VP) v(VN)
 .meas tran t_start when v(vbf)={0.5*vdd} rise=3
 .meas tran t_vmp_rise when v(vmp)={0.5*vdd} rise=1

@@ -7,7 +7,7 @@ burin whole circuit regulating VREC at VT in test mode
 .include peh_env.spice
 
 * eight cycles; VREC is averaged over the last four, after the first sample has enabled the load
-.tran 0.2u 53.333m 0 5u
+.tran 0.2u 53.333m 0 5u uic
 .save v(VREC) v(vpd) v(sh) v(load_en) v(xtop.H)
 .meas tran vrec_mean avg v(VREC) from=26.667m to=53.333m
 .meas tran h_end find v(xtop.H) at=53.333m

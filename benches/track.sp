@@ -9,7 +9,7 @@ burin whole circuit tracking a step of VOC,FBR from 0.75 to 1.4 V
 * The step comes at 26.67 ms, in phase with the PEH source, after two samples at the old amplitude.
 ipeh_step VP VN sin(0 {2*3.14159265*150*60n*(voc_new-voc)} 150 26.6667m 0 0)
 
-.tran 0.2u 146.667m 0 5u
+.tran 0.2u 146.667m 0 5u uic
 .save v(VREC) v(xtop.H) v(load_en)
 .meas tran h_end find v(xtop.H) at=146.667m
 .meas tran vrec_mean avg v(VREC) from=120m to=146.667m
