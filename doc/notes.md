@@ -3,6 +3,33 @@
 Each entry is a design failure met while the blocks were brought up, with its cause and the fix now in the
 netlist. Figures are from schematic simulations through `signoff sim` unless the entry says otherwise.
 
+## Rectifier and flip path
+
+- **Timer supply back-fed while idle (2.1 uA).** The FPG's output pull-up fed the timer supply backwards through
+  the second-stage PMOS. Fix: the second-stage load comes from VDD, and the first-stage output is held low while
+  idle.
+- **FPG started right at the fall of sh.** The sh delay capacitor was not cleared between samples. Fix: an NMOS
+  clears it when sh rises.
+- **End-of-pulse race.** The comparator shut down together with vbf. Fix: the timer is gated by the delayed vbf.
+- **VP and VN kicked to -0.20 V at the end of the Cp reset.** A fast rst_h fall dumped the S3 and S5 channel
+  charge into the floating PEH terminals. Fix: rst_h falls in about 100 ns, and the dip is now -4 mV.
+- **Slow Cp discharge.** S5 at 100 um was saturation-limited at about 1 V/us. Fix: S5 is 150 um wide.
+- **Timestep too small from the well selector.** The node between its series PMOS pair floated. Fix: a keeper
+  PMOS holds it.
+- **VNVC clamp leaked 11 nA at 2.8 V, ff, 85 C.** Six PMOS diodes to VSS leaked too much. Fix: one PMOS diode from
+  VNVC into VDDH (about 20 pA). Written with drain VDDH and source VNVC it stalled ngspice, so it is written with
+  drain VNVC and source VDDH, which is the same device.
+- **Trim units floated when off.** Fix: each off bit shorts its units to the ramp through an NMOS.
+- **Solver stalls at FPG edges.** Long rhigh resistors gave r3_cmc "exceeds vmax" warnings. Fix: they are split
+  into 32 to 69 um segments, and the kit tie cell was replaced by a direct tie of D to VDD.
+- **LA thrown to 3.7 V and VP to -0.53 V when the flip switches opened.** The residual coil current rang on
+  the switch junctions at about 1 MHz for 15 us, which also cost the whole-circuit benches about 15,000 steps
+  a flip. Fix: a 70 ohm freewheel switch across the coil while S1 and S2 are open. The flip bench at tt, VOC,FBR
+  1.4 V then gave the same eta (0.692) in 14 s instead of 135 s of analysis. A dip of VP to -0.48 V for a few
+  nanoseconds remains when S1 opens, from its channel charge.
+- **Flip bench at 74 s a simulation.** A 5 ns print step capped the internal step, and the open coil rang on the
+  switch junctions after vbf fell. Fix: a 20 ns step, and the deck stops when vbf falls.
+
 ## Bias
 
 - **Start-up never finished at ss_cold.** The first start-up used four NMOS followers from vbp, whose body
