@@ -1,8 +1,11 @@
 * burin whole-circuit environment
 
 * burin_top with its controller, PEH, coil, reservoir, load, pad and supplies. The including deck sets voc,
-* code (trim), test (TEST until ttest, test_after from then on), vrec0 (reservoir start), vn0 (VN start, as
-* after a flip) and trst (reset release).
+* code (trim), test (TEST until ttest, test_after from then on) and trst (reset release).
+* The run starts with Cp empty and the reservoir 6 % below VT, so the first half cycle reaches VREC and the
+* rectifier runs from the first zc. The one-shot that the FPG fires as it powers up then meets Cp empty and
+* flips nothing. A start with Cp charged and VREC at VT leaves the PEH short of VREC after that one-shot,
+* which only the restart window would recover.
 .param ip={2*3.14159265*150*60n*voc}
 .param trim3={floor(code/8)} trim2={floor(code/4)-2*floor(code/8)}
 .param trim1={floor(code/2)-2*floor(code/4)} trim0={code-2*floor(code/2)}
@@ -25,9 +28,11 @@ ipeh VP VN sin(0 {ip} 150 0 0 0)
 cpeh VP VN 60n
 rpeh VP VN 5meg
 
-* coil, 56 uH with Q 10 at 87 kHz
+* coil, 56 uH with Q 10 at 87 kHz, the loss split between the winding (2.12 ohm) and the core
+* (1 kohm across the coil); the core loss also damps the open coil ringing on the switch junctions
 lcoil LA lcoil_mid 56u
-rcoil lcoil_mid LB 3.06
+rcoil lcoil_mid LB 2.12
+rcore LA LB 1k
 
 * reservoir and load
 crec crec_top 0 1u
@@ -65,4 +70,9 @@ xtop VP VN LA LB VREC LOAD ATEST VDDH VDD 0
 xctrl VDD 0 RST_N TEST TSEL FS1 FS0 zc vp_hi vn_hi vbf vpd
 + skip vmp sh pd_en load_en tb_en tb_sel burin_ctrl_cosim
 
-.ic v(crec_top)={vrec0} v(VREC)={vrec0} v(VN)={vn0} v(VP)=0
+.param vrec0={0.94*2*voc}
+.ic v(crec_top)={vrec0} v(VREC)={vrec0} v(VN)=0 v(VP)=0
+
+* references for the measures
+vref_voc ref_voc 0 {voc}
+vref_half ref_half 0 {0.5*vdd}

@@ -1,7 +1,6 @@
 burin control power by state, weighted for fMP 1/64
 
 .param voc=1.2 code=8 test=1 ttest=15m test_after=0 trst=2u
-.param vrec0={2*voc} vn0={1.3*voc}
 .include ctrl_cosim.spice
 .include ../ip/burin_top.spice
 .include peh_env.spice

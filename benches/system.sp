@@ -1,7 +1,6 @@
 burin whole circuit regulating VREC at VT in test mode
 
 .param voc=1.2 code=8 test=1 ttest=1 test_after=1 trst=2u
-.param vrec0={2*voc} vn0={1.3*voc}
 .include ctrl_cosim.spice
 .include ../ip/burin_top.spice
 .include peh_env.spice

@@ -1,7 +1,6 @@
 burin whole circuit tracking a step of VOC,FBR from 0.75 to 1.4 V
 
 .param voc=0.75 voc_new=1.4 code=8 test=1 ttest=1 test_after=1 trst=2u
-.param vrec0={2*voc} vn0={1.3*voc}
 .include ctrl_cosim.spice
 .include ../ip/burin_top.spice
 .include peh_env.spice

@@ -11,11 +11,4 @@ xmp1 VP gp LA VDDH sg13_hv_pmos w=1000u l=0.45u ng=100
 xmn2 LB gn VN VSS sg13_hv_nmos w=1000u l=0.45u ng=100
 xmp2 LB gp VN VDDH sg13_hv_pmos w=1000u l=0.45u ng=100
 
-* freewheel across the coil while S1 and S2 are open
-* The residual coil current at the end of a flip would otherwise ring on the switch junctions and throw LA
-* above VDDH and VP below ground. About 70 ohm damps it within a microsecond, and the short overlap with
-* S1 and S2 at either edge costs well under 1 % of the charge on Cp.
-xmfn LA gp LB VSS sg13_hv_nmos w=20u l=0.45u ng=2
-xmfp LA gn LB VDDH sg13_hv_pmos w=40u l=0.45u ng=4
-
 .ends burin_flipsw

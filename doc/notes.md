@@ -22,11 +22,13 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **Trim units floated when off.** Fix: each off bit shorts its units to the ramp through an NMOS.
 - **Solver stalls at FPG edges.** Long rhigh resistors gave r3_cmc "exceeds vmax" warnings. Fix: they are split
   into 32 to 69 um segments, and the kit tie cell was replaced by a direct tie of D to VDD.
-- **LA thrown to 3.7 V and VP to -0.53 V when the flip switches opened.** The residual coil current rang on
-  the switch junctions at about 1 MHz for 15 us, which also cost the whole-circuit benches about 15,000 steps
-  a flip. Fix: a 70 ohm freewheel switch across the coil while S1 and S2 are open. The flip bench at tt, VOC,FBR
-  1.4 V then gave the same eta (0.692) in 14 s instead of 135 s of analysis. A dip of VP to -0.48 V for a few
-  nanoseconds remains when S1 opens, from its channel charge.
+- **The open coil rang after every flip.** The residual coil current rang on the switch junctions at about
+  1 MHz for 15 us, threw LA to 3.7 V and VP to -0.53 V, and cost the whole-circuit benches about 15,000 steps a
+  flip. A 70 ohm freewheel switch across the coil damped it, but the flip bench then stalled ("timestep too
+  small", trouble at VDDH) when the switches opened on a short code with 78 % of the peak current left. Fix: the
+  freewheel was taken out again, and the benches model the coil with its loss split between the winding
+  (2.12 ohm) and the core (1 kohm across the coil), which keeps Q at 10 at 87 kHz and damps the ringing within a
+  microsecond. The flip bench at tt then gave eta 0.693 and 0.726 at VOC,FBR 1.4 and 0.75 V.
 - **Flip bench at 74 s a simulation.** A 5 ns print step capped the internal step, and the open coil rang on the
   switch junctions after vbf fell. Fix: a 20 ns step, and the deck stops when vbf falls.
 
