@@ -29,6 +29,13 @@ check: setup
 	$(MAKE) test
 	$(MAKE) signoff
 
+# whole circuit at tt tracking a step of VOC,FBR, and its plot
+TRACK_RUN := $(BUILD)/signoff/burin.sim.track/spec/track/tt
+demo: setup rtl
+	signoff sim signoff/burin.toml track --corner tt
+	mkdir -p $(BUILD)/demo
+	$(PYTHON) tools/plot_track.py $(TRACK_RUN)/track.txt $(BUILD)/demo/track_tt.png
+
 clean:
 	rm -rf $(BUILD)
 

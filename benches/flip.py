@@ -32,11 +32,9 @@ xls vdd vddh 0 flip rst vmp sh pd_en load_en tb_en tb_sel gn gp rst_h off_h
 + off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
 xflip vp vn la lb gn gp vddh 0 burin_flipsw
 
-* coil, 56 uH with Q 10 at 87 kHz, the loss split between the winding (2.12 ohm) and the core
-* (1 kohm across the coil); the core loss also damps the open coil ringing on the switch junctions
+* coil, 56 uH with Q 10 at 87 kHz
 lcoil la lmid 56u
-rcoil lmid lsense 2.12
-rcore la lb 1k
+rcoil lmid lsense 3.06
 vil lsense lb 0
 
 * PEH at the zc that ends a VP-high half cycle, VREC across Cp with VN at 0

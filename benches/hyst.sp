@@ -25,11 +25,36 @@ rrec rsrc vrec 1
 crec vrec crecx 1u
 rcrec crecx 0 0.1
 
-* load enable held high, levels at VDDH through 1 kohm
-ven en 0 {vddh}
-ren en load_en_h 1k
-venb enb 0 0
-renb enb load_en_hb 1k
+* supply of the controller side through 1 ohm and 100 nF
+vsupl supl 0 {vdd}
+rsupl supl vdd 1
+csupl vdd 0 100n
+
+* load enable held high from the controller side through 1 kohm and the level shifters
+vlogic_on lon 0 {vdd}
+rlflip 0 lflip 1k
+rlrst 0 lrst 1k
+rlvmp 0 lvmp 1k
+rlsh 0 lsh 1k
+rlpd 0 lpd 1k
+rlload lon lload 1k
+rltben 0 ltben 1k
+rltbsel 0 ltbsel 1k
+xls vdd vddh 0 lflip lrst lvmp lsh lpd lload ltben ltbsel gn gp rst_h off_h off_hb
++ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
+cgn gn 0 5p
+cgp gp 0 5p
+crst rst_h 0 1p
+coff off_h 0 50f
+coffb off_hb 0 50f
+csh sh_h 0 50f
+cshb sh_hb 0 50f
+cpde pd_en_h 0 50f
+cpdeb pd_en_hb 0 50f
+ctbe tb_en_h 0 50f
+ctbeb tb_en_hb 0 50f
+ctbs tb_sel_h 0 50f
+ctbsb tb_sel_hb 0 50f
 
 xhyst vrec h load vddh 0 load_en_h load_en_hb ib_hyst burin_hyst
 rl load 0 10k

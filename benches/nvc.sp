@@ -16,11 +16,9 @@ xls vdd vddh 0 flip rst vmp sh pd_en load_en tb_en tb_sel gn gp rst_h off_h
 + off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
 xflip vp vn la lb gn gp vddh 0 burin_flipsw
 
-* coil, 56 uH with Q 10 at 87 kHz, the loss split between the winding (2.12 ohm) and the core
-* (1 kohm across the coil); the core loss also damps the open coil ringing on the switch junctions
+* coil
 lcoil la lmid 56u
-rcoil lmid lb 2.12
-rcore la lb 1k
+rcoil lmid lb 3.06
 
 * PEH at the sampling zc, VN at VREC and the current turning towards VP
 ipeh vn vp sin(0 {ip} 150 1u 0 0)

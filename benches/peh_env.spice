@@ -28,11 +28,9 @@ ipeh VP VN sin(0 {ip} 150 0 0 0)
 cpeh VP VN 60n
 rpeh VP VN 5meg
 
-* coil, 56 uH with Q 10 at 87 kHz, the loss split between the winding (2.12 ohm) and the core
-* (1 kohm across the coil); the core loss also damps the open coil ringing on the switch junctions
+* coil, 56 uH with Q 10 at 87 kHz
 lcoil LA lcoil_mid 56u
-rcoil lcoil_mid LB 2.12
-rcore LA LB 1k
+rcoil lcoil_mid LB 3.06
 
 * reservoir and load
 crec crec_top 0 1u

@@ -11,9 +11,18 @@ csup vddh 0 100n
 
 xbias vddh 0 ib_cpad ib_hyst ib_sh ib_pd ib_tb burin_bias
 
+* the active diode as the receiver of ib_cpad, idle with VNVC below VREC
+vsupl supl 0 {vdd}
+rsupl supl vdd 1
+csupl vdd 0 100n
+vvrec vrec 0 2.4
+vvnvc vnvcsrc 0 2.0
+rvnvc vnvcsrc vnvc 1k
+czc zc 0 5f
+
 * receiver diodes, each through a sense source
 vcpad ib_cpad dcpad 0
-xdcpad dcpad dcpad 0 0 sg13_hv_nmos w=1u l=4u
+xcpad vnvc vrec vddh vdd 0 dcpad zc burin_cpad
 vhyst ib_hyst dhyst 0
 xdhyst dhyst dhyst 0 0 sg13_hv_nmos w=1u l=4u
 vsh ib_sh dsh 0

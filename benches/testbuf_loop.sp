@@ -24,15 +24,34 @@ vh h 0 dc {voc} ac 1
 vvp vpsrc 0 0
 rvp vpsrc vp 1k
 
-* buffer enabled, H selected, levels at VDDH through 1 kohm
-ven en 0 {vddh}
-ren en tb_en_h 1k
-venb enb 0 0
-renb enb tb_en_hb 1k
-vsel sel 0 0
-rsel sel tb_sel_h 1k
-vselb selb 0 {vddh}
-rselb selb tb_sel_hb 1k
+* supply of the controller side through 1 ohm and 100 nF
+vsupl supl 0 {vdd}
+rsupl supl vdd 1
+csupl vdd 0 100n
+
+* buffer enabled with H selected from the controller side through 1 kohm and the level shifters
+vlogic_on lon 0 {vdd}
+rlflip 0 lflip 1k
+rlrst 0 lrst 1k
+rlvmp 0 lvmp 1k
+rlsh 0 lsh 1k
+rlpd 0 lpd 1k
+rlload 0 lload 1k
+rltben lon ltben 1k
+rltbsel 0 ltbsel 1k
+xls vdd vddh 0 lflip lrst lvmp lsh lpd lload ltben ltbsel gn gp rst_h off_h off_hb
++ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
+cgn gn 0 5p
+cgp gp 0 5p
+crst rst_h 0 1p
+coff off_h 0 50f
+coffb off_hb 0 50f
+csh sh_h 0 50f
+cshb sh_hb 0 50f
+cpde pd_en_h 0 50f
+cpdeb pd_en_hb 0 50f
+cle load_en_h 0 50f
+cleb load_en_hb 0 50f
 
 xtb h vp atest vddh 0 tb_en_h tb_en_hb tb_sel_h tb_sel_hb ib_tb burin_testbuf
 

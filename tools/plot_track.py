@@ -16,9 +16,9 @@ def load(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    source = os.path.join(folder, "track.txt")
-    target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "track.png")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_track.py TRACK_TXT PNG")
+    source, target = sys.argv[1], sys.argv[2]
 
     print(f"plot_track: reading {source}", flush=True)
     time, vrec, held = load(source)
@@ -33,7 +33,7 @@ def main():
     axis.plot(time * 1e3, 2 * held, label="VT = 2 H", linewidth=0.8)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("V")
-    axis.set_title("VOC,FBR step 0.75 to 1.4 V, tt, schematic")
+    axis.set_title(f"VOC,FBR step 0.75 to 1.4 V at 26.7 ms, tt, schematic, {time[-1] * 1e3:.1f} ms run")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()

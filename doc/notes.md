@@ -25,12 +25,41 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **The open coil rang after every flip.** The residual coil current rang on the switch junctions at about
   1 MHz for 15 us, threw LA to 3.7 V and VP to -0.53 V, and cost the whole-circuit benches about 15,000 steps a
   flip. A 70 ohm freewheel switch across the coil damped it, but the flip bench then stalled ("timestep too
-  small", trouble at VDDH) when the switches opened on a short code with 78 % of the peak current left. Fix: the
-  freewheel was taken out again, and the benches model the coil with its loss split between the winding
-  (2.12 ohm) and the core (1 kohm across the coil), which keeps Q at 10 at 87 kHz and damps the ringing within a
-  microsecond. The flip bench at tt then gave eta 0.693 and 0.726 at VOC,FBR 1.4 and 0.75 V.
+  small", trouble at VDDH) when the switches opened on a short code with 78 % of the peak current left. A coil
+  model with part of its loss in the core (2.12 ohm in series and 1 kohm across, still Q 10 at 87 kHz) damped the
+  ringing as well, but the flip bench then stalled at ss_cold. Fix: none yet. The flip switches have no freewheel,
+  the benches keep the series model of 3.06 ohm, and the flip bench stops each run when vbf falls, before the
+  ringing. Whether LA needs a clamp on the chip is open.
 - **Flip bench at 74 s a simulation.** A 5 ns print step capped the internal step, and the open coil rang on the
   switch junctions after vbf fell. Fix: a 20 ns step, and the deck stops when vbf falls.
+
+## Whole circuit
+
+- **The whole-circuit transient stops with "timestep too small".** burin_top with its controller stops between
+  1.3 us and 6.8 ms into the run, most often at the first conduction of the active diode (2.83 ms in the sample
+  bench at tt), with the trouble reported at VDDH or at the VDDH source. Every block bench runs through the same
+  events alone, and so do subsets of the top level. What was tried, on the sample bench at tt with VOC,FBR 1.4 V,
+  is listed here so that the next attempt starts from it.
+  - Options, each failing at about the same point: reltol 1e-3, 5e-4, 1e-5; trtol 1 and 3; gmin 1e-10, 1e-9,
+    1e-15; cshunt 1e-16 to 5e-14; rshunt 1e12; itl4 100; KLU; trapezoidal integration; maxord 2; abstol 1e-10
+    with vntol 1e-5. A maximum step of 1 us let a reduced top level pass 3 ms, but the full top level stopped at
+    2.83 ms with steps of 1, 0.5 and 0.2 us alike.
+  - Ideal resistors in place of every rppd and rhigh, an ideal VDDH, and taking out the VNVC clamp or the
+    freewheel did not help.
+  - The top level without the FPG's zc input, or without the first zc inverter of the CPAD, passed 3 ms, as did
+    every subset that left out two of burin_sh, burin_pd and burin_testbuf. The FPG alone passes the same zc
+    edges. The trigger is therefore the FPG's kit cells switching on zc while the rest of the top level is
+    present, not one device of one block.
+  - A start from a DC operating point, in place of the start from initial conditions, fell back to ngspice's
+    transient operating point and had not finished after 5 minutes.
+  Fix: none yet. The whole-circuit rows stay open in signoff/pending, and their runs are capped so that CI stays
+  within its time.
+- **Power-up one-shot locked the rectifier out.** The FPG fires once as VDD comes up. Started with Cp charged to
+  VREC and the reservoir at VT, that flip left the PEH swinging below VREC, so no zc ever came (the case the
+  restart window must recover). Fix: the whole-circuit benches start with Cp empty and VREC 6 % below VT, where
+  that one-shot flips nothing and the first half cycle reaches VREC.
+- **Measures must not rest on one-shot counts.** The power-up one-shot shifts every count of vbf edges, so the
+  sample and power benches find their windows from the edges of vmp instead.
 
 ## Bias
 
