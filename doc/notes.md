@@ -51,7 +51,10 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
     edges. The trigger is therefore the FPG's kit cells switching on zc while the rest of the top level is
     present, not one device of one block.
   - A start from a DC operating point, in place of the start from initial conditions, fell back to ngspice's
-    transient operating point and had not finished after 5 minutes.
+    transient operating point and had not finished after 5 minutes. At ss_cold the flip bench's own operating
+    point (NVC, FPG, level shifters, flip switches) fails in the same way, trouble at VDDH, while the FPG alone,
+    and the set without the FPG, both solve. Replacing the FPG's kit flip-flops by static NOR and NAND latches
+    did not change that.
   Fix: none yet. The whole-circuit rows stay open in signoff/pending, and their runs are capped so that CI stays
   within its time.
 - **Power-up one-shot locked the rectifier out.** The FPG fires once as VDD comes up. Started with Cp charged to
