@@ -31,10 +31,12 @@ check: setup
 
 # whole circuit at tt tracking a step of VOC,FBR, and its plot
 TRACK_RUN := $(BUILD)/signoff/burin.sim.track/spec/track/tt
+# The plot is drawn from whatever the run wrote, and the target still fails when the run did.
 demo: setup rtl
-	signoff sim signoff/burin.toml track --corner tt
-	mkdir -p $(BUILD)/demo
-	$(PYTHON) tools/plot_track.py $(TRACK_RUN)/track.txt $(BUILD)/demo/track_tt.png
+	signoff sim signoff/burin.toml track --corner tt; status=$$?; \
+	mkdir -p $(BUILD)/demo; \
+	$(PYTHON) tools/plot_track.py $(TRACK_RUN)/track.txt $(BUILD)/demo/track_tt.png; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
