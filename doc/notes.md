@@ -56,7 +56,13 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
     and the set without the FPG, both solve. Replacing the FPG's kit flip-flops by static NOR and NAND latches
     did not change that.
   Fix: none yet. The whole-circuit rows stay open in signoff/pending, and their runs are capped so that CI stays
-  within its time.
+  within its time. In CI, 74 of the 126 sample runs had not stalled when they reached their 2.5 minute cap.
+- **First whole-circuit sample is wrong.** One uncapped run of the sample bench at tt, VOC,FBR 0.75 V (outside
+  CI, 22 CPU-minutes) got through a whole sample before it stalled at 9.1 ms. The window opened at 4.49 ms and
+  vpd closed it 0.325 cycle after the Cp reset, well before the VP peak, yet the held VT/2 came out 12.6 % high.
+  The same run at 1.4 V stalled at 3.4 ms. Cause: not found yet. The sampling window opened a half cycle earlier
+  than the sequence from reset predicts, so the first check is which one-shot started it, then the PD's arming
+  and the tap at the release.
 - **Power-up one-shot locked the rectifier out.** The FPG fires once as VDD comes up. Started with Cp charged to
   VREC and the reservoir at VT, that flip left the PEH swinging below VREC, so no zc ever came (the case the
   restart window must recover). Fix: the whole-circuit benches start with Cp empty and VREC 6 % below VT, where
