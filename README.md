@@ -69,7 +69,10 @@ The verdict of that run was SIGNOFF OPEN: every failing row is listed in `signof
 The whole-circuit rows are not measured. The transient of burin_top with its controller stops with "timestep
 too small" at the first conduction of the active diode or at a later event, or reaches its time cap first
 (`doc/notes.md` lists what was tried). The block benches carry the figures that exist: the sampling chain alone
-(`benches/sh_pd.sp`, not a row) held VT/2 within -0.22 % at tt and -0.36 % at ff_hot.
+(`benches/sh_pd.sp`, not a row) held VT/2 within -0.22 % at tt and -0.36 % at ff_hot. One uncapped run of the
+sample bench at tt, VOC,FBR 0.75 V, made outside CI, got through one whole-circuit sample: vpd closed the window
+0.325 cycle after the Cp reset, well before the VP peak, and the held VT/2 came out 12.6 % high, so the
+whole-circuit sequence still has a fault to find.
 
 ### CPU time
 
