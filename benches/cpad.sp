@@ -38,8 +38,10 @@ rcrec crecx 0 0.1
 rload vrec 0 68k
 
 * zc into an lv inverter, as at the flip timer
+* zcl carries its wire. Unloaded, it stopped ngspice as the Schmitt output crossed.
 xzp zcl zc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xzn zcl zc 0 0 sg13_lv_nmos w=0.15u l=0.13u
+czcl zcl 0 2f
 
 * flip: a 5.76 us one-shot on zc rising closes the coil across the PEH
 bzc zcbuf 0 v=v(zc)
@@ -77,9 +79,21 @@ meas tran q_half integ ifwd from=$&t_zero0 to=$&t_zero
 let q_rev_pc = q_rev*1e12
 let q_half_nc = q_half*1e9
 let q_rev_ppm = q_rev/q_half*1e6
+
+* count zc rises against current reversals, so that ringing into zc shows
+let zhigh = v(zc) gt 0.6
+let n = length(zhigh)
+let zc_rises = mean(zhigh[1,n-1] gt zhigh[0,n-2])*(n-1)
+let iflow = v(iz) gt 0
+let late = time gt 100u
+let reversals = mean((iflow[1,n-1] ne iflow[0,n-2])*late[1,n-1])*(n-1)
+let zc_extra = zc_rises - reversals
+
 echo "zc_delay_us = $&zc_delay_us"
 echo "q_rev_pc = $&q_rev_pc"
 echo "q_half_nc = $&q_half_nc"
 echo "q_rev_ppm = $&q_rev_ppm"
+echo "zc_rises = $&zc_rises"
+echo "zc_extra = $&zc_extra"
 .endc
 .end

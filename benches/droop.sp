@@ -13,8 +13,7 @@
 
 * The default gmin of 1e-12 S across every junction on H drains about 1 pA per device, more than the
 * devices leak at 85 C, so it is lowered here to let the droop come from the device models. The tighter
-* abstol, chgtol and reltol keep the 100 us steps of the hold from stalling, and the PD latches from
-* flipping in a single step, where the PD comparators switch.
+* abstol, chgtol and reltol keep the 100 us steps of the hold from stalling.
 .option gmin=1e-15 abstol=1e-13 chgtol=1e-16 reltol=1e-5
 
 * supplies
@@ -52,11 +51,12 @@ rsh shs sh_h 1k
 rshb shbs sh_hb 1k
 
 xsh VP tap H VDDH 0 sh_h sh_hb ibsh burin_sh
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb ibpd vpd burin_pd
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire burin_pd
 
-* next-stage loads: hysteresis comparator and test buffer gates on H, controller input on vpd
+* next-stage loads: hysteresis comparator and test buffer gates on H, controller inputs on arm and fire
 cload_h H 0 20f
-cload_vpd vpd 0 5f
+cload_arm arm 0 5f
+cload_fire fire 0 5f
 
 * measure times
 vtstart tstart 0 {t_start}

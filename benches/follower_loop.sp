@@ -35,8 +35,9 @@ xshidle 0 tapidle 0 VDDH 0 0 VDDH ibidle burin_sh
 vl vl_src 0 'vdd'
 rl vl_src VDD 1
 cl VDD 0 100n
-xpd tap VDDH VDD 0 0 VDDH 0 vpd burin_pd
-cload_vpd vpd 0 5f
+xpd tap VDDH VDD 0 0 VDDH 0 VDDH 0 arm fire burin_pd
+cload_arm arm 0 5f
+cload_fire fire 0 5f
 
 .ac dec 40 1 100meg
 .save v(fout) v(fb) i(vinj) i(vix)

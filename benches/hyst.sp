@@ -41,7 +41,7 @@ rlload lon lload 1k
 rltben 0 ltben 1k
 rltbsel 0 ltbsel 1k
 xls vdd vddh 0 lflip lrst lvmp lsh lpd lload ltben ltbsel gn gp rst_h off_h off_hb
-+ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
++ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb gc gh burin_ls
 cgn gn 0 5p
 cgp gp 0 5p
 crst rst_h 0 1p
@@ -73,5 +73,12 @@ let lower_mv = (v_off - 2*vh)*1000
 echo "window_mv = $&window_mv"
 echo "upper_mv = $&upper_mv"
 echo "lower_mv = $&lower_mv"
+
+* count LOAD crossings of H, two without chatter
+let above = v(load) gt vh
+let n = length(above)
+let steps = abs(above[1,n-1] - above[0,n-2])
+let load_edges = mean(steps)*(n-1)
+echo "load_edges = $&load_edges"
 .endc
 .end

@@ -2,6 +2,11 @@
 .param voc=1.4
 .param ip={2*3.14159265*150*60n*voc}
 
+* At -40 C the off hv devices leave the mirror, trigger and NOR stack nodes with no DC conductance that
+* the solver can use, and the operating point fell back to a transient one. A 100 Tohm shunt on every node
+* gives it one, at 0.03 pA a node.
+.option rshunt=1e14
+
 * supplies through 1 ohm and 100 nF
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh 1
@@ -13,12 +18,14 @@ cvdd vdd 0 100n
 * NVC, its level shifters, and the open flip switches on VP and VN
 xnvc vp vn vnvc off_h off_hb rst_h vddh vdd 0 vp_hi vn_hi burin_nvc
 xls vdd vddh 0 flip rst vmp sh pd_en load_en tb_en tb_sel gn gp rst_h off_h
-+ off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
-xflip vp vn la lb gn gp vddh 0 burin_flipsw
++ off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb gc gh burin_ls
+xflip vp vn la lb gn gp vddh 0 gc gh burin_flipsw
 
-* coil
+* coil, 56 uH with Q 10 at 87 kHz, winding and core loss and self-capacitance
 lcoil la lmid 56u
-rcoil lmid lb 3.06
+rcoil lmid lb 2.12
+rcore la lb 1k
+ccoil la lb 3p
 
 * PEH at the sampling zc, VN at VREC and the current turning towards VP
 ipeh vn vp sin(0 {ip} 150 1u 0 0)

@@ -1,36 +1,35 @@
 * burin whole-circuit environment
 
 * burin_top with its controller, PEH, coil, reservoir, load, pad and supplies. The including deck sets voc,
-* code (trim), test (TEST until ttest, test_after from then on) and trst (reset release).
-* The run starts with Cp empty and the reservoir 6 % below VT, so the first half cycle reaches VREC and the
-* rectifier runs from the first zc. The one-shot that the FPG fires as it powers up then meets Cp empty and
-* flips nothing. A start with Cp charged and VREC at VT leaves the PEH short of VREC after that one-shot,
-* which only the restart window would recover.
+* code (trim), test (TEST until ttest, test_after from then on), trst (reset release), tzc (the first current
+* zero, which ends a VP-high half cycle), vrec0 (the reservoir at time zero) and h0 (the held VT/2).
+* The run starts from the operating point with RST_N low, in the VP-high conduction before that zero: VP at
+* VREC, VN at 0, the PEH current still charging VREC.
 .param ip={2*3.14159265*150*60n*voc}
+.param peh_phase={-360*150*tzc}
 .param trim3={floor(code/8)} trim2={floor(code/4)-2*floor(code/8)}
 .param trim1={floor(code/2)-2*floor(code/4)} trim0={code-2*floor(code/2)}
 
-* The transient starts from the initial conditions below (uic), as at power-up with a charged reservoir. XSPICE
-* would cut trtol from 7 to 1 for the controller's sake, which multiplies the steps through every flip, so
-* xtrtol keeps the default.
-.option xtrtol=7
-
 * supplies through 1 ohm and 100 nF
+* A deck may cut VDD: it falls from vdd_off for 2 us and ramps back from vdd_on for vdd_ramp.
+.param vdd_off=1 vdd_on=2 vdd_ramp=20u
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src VDDH 1
 cvddh VDDH 0 100n
-vvdd vdd_src 0 {vdd}
+vvdd vdd_src 0 pwl(0 {vdd} {vdd_off} {vdd} {vdd_off+2u} 0 {vdd_on} 0 {vdd_on+vdd_ramp} {vdd})
 rvdd vdd_src VDD 1
 cvdd VDD 0 100n
 
-* PEH: 150 Hz source pumping VN up first
-ipeh VP VN sin(0 {ip} 150 0 0 0)
+* PEH, a 150 Hz current that turns from VP to VN at tzc
+ipeh VP VN sin(0 {ip} 150 0 0 {peh_phase})
 cpeh VP VN 60n
 rpeh VP VN 5meg
 
-* coil, 56 uH with Q 10 at 87 kHz
+* coil, 56 uH with Q 10 at 87 kHz: winding 2.12 ohm, core loss 1 kohm, self-capacitance 3 pF
 lcoil LA lcoil_mid 56u
-rcoil lcoil_mid LB 3.06
+rcore LA lcoil_mid 1k
+rcoil lcoil_mid LB 2.12
+ccoil LA LB 3p
 
 * reservoir and load
 crec crec_top 0 1u
@@ -42,9 +41,11 @@ catest ATEST 0 10p
 ratest ATEST 0 1meg
 
 * logic pins through 1 kohm with 5 ns edges
-vrst_n rst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0 {trst} 0 {trst+5n} {vdd})
+* TEST rises with RST_N. With the test buffer running in the operating point, the top level's operating point
+* failed at ss_cold with VOC,FBR 1.4 V and fell back to a transient one.
+vrst_n rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 rrst_n rst_src RST_N 1k
-vtest test_src 0 pwl(0 {test*vdd} {ttest} {test*vdd} {ttest+5n} {test_after*vdd})
+vtest test_src 0 pwl(0 0 {trst} 0 {trst+5n} {test*vdd} {ttest} {test*vdd} {ttest+5n} {test_after*vdd})
 rtest test_src TEST 1k
 vtsel tsel_src 0 0
 rtsel tsel_src TSEL 1k
@@ -63,13 +64,16 @@ rtrim0 trim0_src TRIM0 1k
 
 * the IP and its controller
 xtop VP VN LA LB VREC LOAD ATEST VDDH VDD 0
-+ TRIM0 TRIM1 TRIM2 TRIM3 skip vmp sh pd_en load_en tb_en tb_sel
-+ zc vp_hi vn_hi vbf vpd burin_top
-xctrl VDD 0 RST_N TEST TSEL FS1 FS0 zc vp_hi vn_hi vbf vpd
-+ skip vmp sh pd_en load_en tb_en tb_sel burin_ctrl_cosim
++ TRIM0 TRIM1 TRIM2 TRIM3 vbf skip vmp sh pd_en load_en tb_en tb_sel
++ zc vp_hi vn_hi tdone wend arm fire por_n burin_top
+xctrl VDD 0 por_n RST_N TEST TSEL FS1 FS0 zc vp_hi vn_hi tdone wend arm fire
++ vbf skip vmp sh pd_en load_en tb_en tb_sel vpd burin_ctrl_logic
 
-.param vrec0={0.94*2*voc}
-.ic v(crec_top)={vrec0} v(VREC)={vrec0} v(VN)=0 v(VP)=0
+* state at time zero: the reservoir and the held sample
+* VP and VN are left to the operating point, where the PEH current flows through the active diode. Forcing
+* VP to VREC as well pinned both ends of the pass device at the CPAD's threshold, and at ss_cold the operating
+* point then failed and fell back to a transient one.
+.ic v(crec_top)={vrec0} v(xtop.H)={h0}
 
 * references for the measures
 vref_voc ref_voc 0 {voc}

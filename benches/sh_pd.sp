@@ -1,8 +1,7 @@
 * burin sampling chain, divider, hold and peak detector
 
-* The PD latches can flip in a single step at reltol 1e-4 when a comparator switches beside them (the
-* same run at 1e-5 keeps them), so the bench tightens it.
-.option reltol=1e-5
+* The controller's PD latches, in place of the controller
+.include pd_latch.spice
 
 .param voc = 1.1
 .param fvib = 150
@@ -46,7 +45,9 @@ ren ens pd_en_h 1k
 renb enbs pd_en_hb 1k
 
 xsh VP tap H VDDH 0 sh_h sh_hb ibsh burin_sh
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb ibpd vpd burin_pd
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire burin_pd
+bpden pd_en 0 v = 'v(pd_en_h) * vdd / vddh'
+xlatch VDD pd_en arm fire vpd pd_latch
 
 * constants for the measures
 vtpk tpk 0 {t_peak}
@@ -54,9 +55,10 @@ vvoc vocref 0 {voc}
 vhalfh halfh 0 {vddh / 2}
 vhalfl halfl 0 {vdd / 2}
 
-* next-stage loads: hysteresis comparator and test buffer gates on H, controller input on vpd
+* next-stage loads: hysteresis comparator and test buffer gates on H, controller inputs on arm and fire
 cload_h H 0 20f
-cload_vpd vpd 0 5f
+cload_arm arm 0 5f
+cload_fire fire 0 5f
 
 .tran 1u '(t_peak + 0.4m)' 0 1u
 .save v(tpk) v(vocref) v(halfh) v(halfl) v(H) v(tap) v(vpd) v(sh_h) v(xsh.xcore.gr) v(xsh.xcore.g1)

@@ -40,7 +40,7 @@ rlload 0 lload 1k
 rltben lon ltben 1k
 rltbsel 0 ltbsel 1k
 xls vdd vddh 0 lflip lrst lvmp lsh lpd lload ltben ltbsel gn gp rst_h off_h off_hb
-+ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb burin_ls
++ sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb gc gh burin_ls
 cgn gn 0 5p
 cgp gp 0 5p
 crst rst_h 0 1p

@@ -119,3 +119,112 @@ Second review
      - skip changes only on the falling edge of vbf, both when raised and when cleared, and the FPG latches it
        at its start.
      - ctrl bench (skip changing while vbf is high is a failure)
+
+Review at the first landing
+---------------------------
+
+The landed tree was run whole from a clean clone and its whole-circuit decks were rerun with every node saved
+around each stop. The table holds the findings of that review (R11 to R16), of the review of the changes made
+for them (R17 to R21), and of the review of the logic partition that followed (R22 to R25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or state
+     - Covered by
+   * - R11
+     - 120 runs of the 17.2 ms whole-circuit sample deck for the mismatch row: 3,873 equations at 3.6 ms a
+       Newton load, so a 1 us step cap alone costs over 5 CPU-minutes a run, 10 CPU-hours for the row.
+     - Loses the 30-minute aim, blocks vt_error_mismatch
+     - The mismatch row runs on the sample_chain bench (the blocks whose mismatch moves the held value).
+       Whole-circuit benches start near their event with no step cap.
+     - CPU minutes of each bench in the README, from the CI run
+   * - R12
+     - The FPG's busy flip-flop came up set at power-up and fired a flip with Cp empty, leaving LA and LB at
+       -0.25 V; 60 of 120 mismatch runs stopped there.
+     - Blocks every whole-circuit row
+     - The one-shot state is logic in the controller, cleared by the FPG's power-on reset (por_n).
+     - powerup (VDD cycled inside a flip, extra_events), every whole-circuit bench
+   * - R13
+     - The transients stopped at the active diode's first turn-on, where a kit flip-flop in the FPG set with
+       no clock edge, and later at flip starts.
+     - Blocks every whole-circuit row
+     - The busy and skip flip-flops and the PD's ready, armed and hit latches are in rtl/burin_ctrl.sv. The
+       FPG gives tdone and wend, the PD gives arm and fire, each through a Schmitt trigger. trtol stays at
+       ngspice's 1 with the controller present.
+     - sample, system, track, power at every corner; extra_events
+   * - R14
+     - The flip bench stopped as vbf fell, so the opening was never simulated; in the whole circuit LA rang to
+       3.7 V and VP dipped to -0.5 V after every flip.
+     - Substrate-injection hazard; costs steps
+     - A coil switch takes the residual and holds LA and LB. The bench coil has core loss and
+       self-capacitance. The flip bench runs 20 us past the opening.
+     - flip (own rows flip_v_min and flip_v_over)
+   * - R15
+     - The DC operating point of burin_top failed with NaN at every node. The held node H has no DC path once
+       SH2 is open.
+     - No consistent start for any bench
+     - Benches start from the operating point with RST_N low; the state of CREC and H is given as an
+       initial condition of that operating point, and VP and VN follow from the PEH current through the
+       active diode.
+     - every bench log free of "Transient op"
+   * - R16
+     - The first whole-circuit sample came out 12.6 % high, with vpd 0.325 cycle after the reset.
+     - Blocks vt_error and every regulation row
+     - With the one-shot and PD state in the controller, the window opens at the Cp reset that follows the
+       request, and the sample at tt comes out within -1.2 %.
+     - sample (t_pd_us, vp_release_mv, tap_release_mv, h_vpd_err_pct, vt_err_pct)
+   * - R17
+     - The CPAD's reversal flag sat 3.5 mV below its regulation threshold with a sigma near 4 mV, so at
+       +1 sigma zc came 0.9 ms early and the held VT/2 was near -18 %.
+     - Blocks vt_error_mismatch
+     - The two thresholds are set at least 3 sigma apart. sample_chain holds the CPAD and its zc path.
+     - sample_chain (vt_error_mismatch), cpad bench with fixed-seed mismatch
+   * - R18
+     - RST_N falling 2.9 us into a flip ended VBF at the coil's peak current.
+     - Latch-up hazard at any reset
+     - RST_N only blocks new starts; busy and the skip copy clear on the timer or the power-on reset.
+     - ctrl bench (RST_N inside a flip and inside a Cp reset)
+   * - R19
+     - A hold switch on LA and LB with a break-before-make gap gave the residual current no path.
+     - Keeps the substrate injection of R14
+     - The coil switch closes before S1 and S2 open, then holds LA and LB.
+     - flip (flip_v_min, flip_v_over)
+   * - R20
+     - A sample bench started from the RST_N-low operating point ended before its sample.
+     - sample_end and vt_error get no value
+     - The sample bench starts before the VP-high zc that raises the request and runs about 10 ms.
+     - sample at every corner
+   * - R21
+     - The CPU table summed to at least 225 CPU-minutes, 31 to 33 minutes of CI.
+     - Loses the 30-minute aim
+     - A budget of 200 CPU-minutes, with the sampling chain measured before the table is trusted.
+     - CPU minutes of each bench and the CI time in the README
+   * - R22
+     - RST_N falling 0.9 us into the sampling Cp reset cleared skip and turned the reset into a partial flip.
+     - Latch-up hazard and a flip with no zc
+     - The skip copy changes only at a start or on the power-on reset.
+     - ctrl bench (skip changing while vbf is high, RST_N inside a Cp reset)
+   * - R23
+     - Icarus sees a reset held low from time zero as no edge, so the registers stayed X and no sample came.
+     - Blocks every whole-circuit row
+     - The controller takes por_n from the FPG. In the whole-circuit benches it runs as XSPICE gates whose
+       flip-flops start cleared and see por_n and RST_N low from the operating point. The Icarus simulation
+       top (benches/burin_ctrl_sim.sv) pulses both resets in the first nanoseconds, standing for the power-on
+       reset before the bench's time zero.
+     - ctrl_reset (both resets low from time zero), powerup, every whole-circuit bench
+   * - R24
+     - A restart window kept sh low, so the delayed sh edge never came and no flip followed.
+     - Blocks the recovery of R7
+     - The flip at the peak starts on wend, the end of a window delayed by the FPG, only after a window that
+       ended on vpd.
+     - ctrl bench (wend edges without a peak start nothing); the restart window itself is open
+   * - R25
+     - The flow's constraints clocked only zc, so the slack rows could not fail.
+     - Slack rows pass unchecked
+     - Open with the flow. flip and rst are decoded in the FPG from a delayed copy of vbf.
+     - Open in signoff/pending (flow)

@@ -1,41 +1,59 @@
 * burin level shifters and flip-gate drivers
 .subckt burin_ls VDD VDDH VSS flip rst vmp sh pd_en load_en tb_en tb_sel gn gp rst_h off_h
-+ off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb
++ off_hb sh_h sh_hb pd_en_h pd_en_hb load_en_h load_en_hb tb_en_h tb_en_hb tb_sel_h tb_sel_hb gc gh
 
-* shift flip
+* shift flip through a mirror, with no positive feedback to race the flip switches
+* 1.8 to 4.9 uA while flip is high, long input NMOS so that the current holds from 1.08 to 1.32 V
 xflipi flip_n flip VDD VSS sg13g2_inv_1
-* input NMOS ten times the latch PMOS, so 1.08 V at -40 C still flips it
-xmflipna flip_a flip VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xmflipnb flip_b flip_n VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xmflippa flip_a flip_b VDDH VDDH sg13_hv_pmos w=0.5u l=2u
-xmflippb flip_b flip_a VDDH VDDH sg13_hv_pmos w=0.5u l=2u
+xmflipin flip_m flip VSS VSS sg13_hv_nmos w=0.5u l=3u
+xmflipd flip_m flip_m VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+xmflipm flip_h flip_m VDDH VDDH sg13_hv_pmos w=4u l=0.45u
+xmflipo flip_h flip_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmflipbn flip_hb flip_h VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmflipbp flip_hb flip_h VDDH VDDH sg13_hv_pmos w=2u l=0.45u
 
-* taper by about 3.5 into a few pF of switch gates, edges near 10 ns
-xmgn1n gn1 flip_a VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmgn1p gn1 flip_a VDDH VDDH sg13_hv_pmos w=2u l=0.45u
-xmgn2n gn2 gn1 VSS VSS sg13_hv_nmos w=3u l=0.45u
-xmgn2p gn2 gn1 VDDH VDDH sg13_hv_pmos w=7u l=0.45u
-xmgn3n gn gn2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
-xmgn3p gn gn2 VDDH VDDH sg13_hv_pmos w=25u l=0.45u ng=5
-xmgp1n gp1 flip_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmgp1p gp1 flip_b VDDH VDDH sg13_hv_pmos w=2u l=0.45u
-xmgp2n gp2 gp1 VSS VSS sg13_hv_nmos w=3u l=0.45u
-xmgp2p gp2 gp1 VDDH VDDH sg13_hv_pmos w=7u l=0.45u
-xmgp3n gp gp2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
-xmgp3p gp gp2 VDDH VDDH sg13_hv_pmos w=25u l=0.45u ng=5
+* coil switch drive, into about 0.3 pF
+xmgc1n gc1 flip_hb VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgc1p gc1 flip_hb VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+* weak pull-down, a fall of about 30 ns, so the switch's channel charge drains to VSS
+* through its holding devices and does not kick LA and LB below ground
+xmgc2n gc gc1 VSS VSS sg13_hv_nmos w=0.3u l=4u
+xmgc2p gc gc1 VDDH VDDH sg13_hv_pmos w=8u l=0.45u ng=2
 
-* shift rst
+* hold S1 and S2 open until gc has fallen: the same weak NMOS discharges gh, 1 pF, about three
+* times the gc load, so the delay tracks the fall of gc at every corner
+* S1 and S2 open with no delay, a stage behind the rise of gc, so the coil switch takes the
+* residual coil current as they open. gh also holds LA and LB at VSS until S1 and S2 close.
+xmghn gh flip_h VSS VSS sg13_hv_nmos w=0.3u l=4u
+xmghp gh flip_h VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+xcgh gh VSS cap_cmim w=26u l=26u
+xmgsn gs gh VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgsp gs gh VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+
+* drive about 5 pF of switch gates with edges near 20 ns
+* Edges of 5 ns dumped the channel charge of S1 and S2 into the PEH terminals quicker than the NVC
+* could return it, and at VOC,FBR 0.75 V the low terminal dipped 0.5 V below ground.
+xmgn2n gn2 gs VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgn2p gn2 gs VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+xmgn3n gn gn2 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgn3p gn gn2 VDDH VDDH sg13_hv_pmos w=2.5u l=0.45u
+xmgp1n gp1 gs VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgp1p gp1 gs VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+xmgp2n gp2 gp1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgp2p gp2 gp1 VDDH VDDH sg13_hv_pmos w=2u l=0.45u
+xmgp3n gp gp2 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmgp3p gp gp2 VDDH VDDH sg13_hv_pmos w=2.5u l=0.45u
+
+* shift rst through a mirror as flip
 xrsti rst_n rst VDD VSS sg13g2_inv_1
-xmrstna rst_a rst VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xmrstnb rst_b rst_n VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xmrstpa rst_a rst_b VDDH VDDH sg13_hv_pmos w=0.5u l=2u
-xmrstpb rst_b rst_a VDDH VDDH sg13_hv_pmos w=0.5u l=2u
+xmrstin rst_m rst VSS VSS sg13_hv_nmos w=0.5u l=3u
+xmrstd rst_m rst_m VDDH VDDH sg13_hv_pmos w=1u l=0.45u
+xmrstm rst_hi rst_m VDDH VDDH sg13_hv_pmos w=4u l=0.45u
+xmrsto rst_hi rst_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * taper into about 0.6 pF
-xmrs1n rst1 rst_a VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmrs1p rst1 rst_a VDDH VDDH sg13_hv_pmos w=2u l=0.45u
-xmrs2n rst2 rst1 VSS VSS sg13_hv_nmos w=2u l=0.45u
-xmrs2p rst2 rst1 VDDH VDDH sg13_hv_pmos w=5u l=0.45u
+xmrs2n rst2 rst_hi VSS VSS sg13_hv_nmos w=2u l=0.45u
+xmrs2p rst2 rst_hi VDDH VDDH sg13_hv_pmos w=5u l=0.45u
 * slow fall of about 100 ns, so the channel charge of S3 and S5 drains to VSS and
 * does not kick the floating PEH terminals below ground
 xmrs3n rst_h rst2 VSS VSS sg13_hv_nmos w=0.5u l=4u
@@ -123,4 +141,16 @@ xmtb_selcp tb_sel_hb tb_sel_b VDDH VDDH sg13_hv_pmos w=4u l=0.45u
 cw1 gn VSS 20f
 cw2 gp VSS 20f
 cw3 rst_h VSS 20f
+cw4 gc VSS 10f
+cw5 flip_m VSS 3f
+cw6 flip_h VSS 3f
+cw7 flip_hb VSS 3f
+cw8 gs VSS 3f
+cw9 gn2 VSS 5f
+cw10 gp1 VSS 3f
+cw11 gp2 VSS 5f
+cw12 gc1 VSS 3f
+cw13 rst_m VSS 3f
+cw14 rst_hi VSS 3f
+cw15 rst2 VSS 3f
 .ends burin_ls

@@ -2,9 +2,10 @@
 .subckt burin_nvc VP VN VNVC off_h off_hb rst_h VDDH VDD VSS vp_hi vn_hi
 
 * cross-coupled NMOS, lower terminal to VSS
-* sized for the 80 uA PEH current at VOC,FBR 1.4 V
-xmn1 VP VN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
-xmn2 VN VP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* Twice the width that the 80 uA PEH current needs, so the low terminal returns the channel charge
+* of S1 and S2 as they open within 0.3 V of VSS, with only 1.1 V of gate drive at VOC,FBR 0.75 V.
+xmn1 VP VN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
+xmn2 VN VP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 
 * cross-coupled PMOS, higher terminal to VNVC
 xmp1 VP gate1 VNVC well sg13_hv_pmos w=50u l=0.45u ng=5
@@ -50,19 +51,27 @@ xms4 VN s4gate VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 xmc1 VNVC VDDH VDDH VDDH sg13_hv_pmos w=2u l=0.45u
 
 * VP and VN level detectors on VDD
-* long first stage limits the crowbar current while VP crosses slowly
+* long first stage bounds the crossing current to 120 nA at ff and 85 C while VP crosses slowly,
+* and the Schmitt trigger gives the controller one clean edge
 xmvp1n vpb VP VSS VSS sg13_hv_nmos w=0.5u l=4u
-xmvp1p vpb VP VDD VDD sg13_hv_pmos w=2u l=2u
-xmvp2n vp_hi vpb VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmvp2p vp_hi vpb VDD VDD sg13_hv_pmos w=2u l=0.45u
+xmvp1p vpb VP VDD VDD sg13_hv_pmos w=1u l=4u
+xsvp vpb vps VDD VSS burin_schmitt
+xmvp2n vp_hi vps VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmvp2p vp_hi vps VDD VDD sg13_hv_pmos w=2u l=0.45u
 xmvn1n vnb VN VSS VSS sg13_hv_nmos w=0.5u l=4u
-xmvn1p vnb VN VDD VDD sg13_hv_pmos w=2u l=2u
-xmvn2n vn_hi vnb VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmvn2p vn_hi vnb VDD VDD sg13_hv_pmos w=2u l=0.45u
+xmvn1p vnb VN VDD VDD sg13_hv_pmos w=1u l=4u
+xsvn vnb vns VDD VSS burin_schmitt
+xmvn2n vn_hi vns VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmvn2p vn_hi vns VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 * wire loads
 cw1 gate1 VSS 5f
 cw2 gate2 VSS 5f
 cw3 well VSS 10f
 cw4 s4gate VSS 5f
+cw5 vpb VSS 3f
+cw6 vnb VSS 3f
+cw7 vps VSS 3f
+cw8 vns VSS 3f
+cw9 mid VSS 3f
 .ends burin_nvc

@@ -1,11 +1,11 @@
 * burin peak detector
 
-.subckt burin_pd tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd
-xcore tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd sum sum burin_pd_core
+.subckt burin_pd tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib arm fire
+xcore tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib arm fire sum sum burin_pd_core
 .ends burin_pd
 
 * core with the differentiator loop split (sum is the RPD-CPD node, gate the OTA inverting input)
-.subckt burin_pd_core tap VDDH VDD VSS pd_en_h pd_en_hb ib vpd sum gate
+.subckt burin_pd_core tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib armo fireo sum gate
 
 * bias, 100 nA from ib only while enabled
 xmsw ib pd_en_h nb VSS sg13_hv_nmos w=1u l=0.5u $ switch, small for leakage
@@ -15,12 +15,12 @@ xmn1 pb nb VSS VSS sg13_hv_nmos w=2u l=4u $ 1:1 to the PMOS diode
 xmpd pb pb VDDH VDDH sg13_hv_pmos w=2u l=4u $ unit of every PMOS source below, 100 nA
 xmpoff pb pd_en_h VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u $ minimum, off the signal path
 
-* reference: vref near 1.5 V, vfire 7 mV and varm 150 mV below
+* reference: vref near 1.5 V, vfire 7 mV and varm 100 mV below
 * The fire threshold sits below vref, so at zero slope the fire comparator is decided rather than
-* chattering on its own kickback, and the vpd edge moves earlier by about the lag of Cf and Rs.
+* chattering on its own kickback, and the fire edge moves earlier by about the lag of Cf and Rs.
 xmpv vref pb VDDH VDDH sg13_hv_pmos w=4u l=4u $ 2 units, 200 nA
 xrfire vref vfire VSS rhigh w=0.5u l=12u $ 36 kohm, 7 mV at 200 nA
-xrarm vfire varm VSS rhigh w=0.5u l=222u $ 700 kohm, arm margin above the settling undershoot
+xrarm vfire varm VSS rhigh w=0.5u l=147u $ 465 kohm, arm margin above the tap-release transient
 xmv1 varm varm v1 VSS sg13_hv_nmos w=2u l=2u $ two diodes put vref inside the PMOS pair's range
 xmv2 v1 v1 VSS VSS sg13_hv_nmos w=2u l=2u
 xcvr vref VSS cap_cmim w=36.5u l=36.5u $ 2 pF against comparator kickback
@@ -70,30 +70,14 @@ xmo3 od od VSS VSS sg13_hv_nmos w=4u l=8u $ long for mirror offset, pole far abo
 xmo4 out od VSS VSS sg13_hv_nmos w=4u l=8u
 
 * fire on out above vfire, arm on out below varm
-xcmf out vfire fire pb pd_en_h pd_en_hb VDDH VSS burin_pd_cmp
-xcma varm out arm pb pd_en_h pd_en_hb VDDH VSS burin_pd_cmp
+* The comparators run only while SH is closed. Enabled with the OTA, they followed the differentiator's
+* ripple through the half cycle before the window and sent the controller arm and fire pulses.
+xcmf out vfire fire pb sh_h sh_hb VDDH VSS burin_pd_cmp
+xcma varm out arm pb sh_h sh_hb VDDH VSS burin_pd_cmp
 
-* ready once out is above vfire with the arm comparator released
-* This keeps the enable transient from arming the detector.
-xi1 fire fireb VDDH VSS burin_pd_inv
-xn1 fireb arm setr VDDH VSS burin_pd_nor
-xn2 pd_en_hb readyb ready VDDH VSS burin_pd_nor
-xn3 setr ready readyb VDDH VSS burin_pd_nor
-
-* arm on the rising slope of the tap
-xi2 arm armn VDDH VSS burin_pd_inv
-xn4 armn readyb seta VDDH VSS burin_pd_nor
-xn5 pd_en_hb armb armed VDDH VSS burin_pd_nor
-xn6 seta armed armb VDDH VSS burin_pd_nor
-
-* fire when the slope crosses zero, held until pd_en_h falls
-xn7 armb fireb set VDDH VSS burin_pd_nor
-xn8 pd_en_hb hitb hit VDDH VSS burin_pd_nor
-xn9 set hit hitb VDDH VSS burin_pd_nor
-
-* shift down to VDD
-xmvp vpd hitb VDD VDD sg13_hv_pmos w=2u l=0.5u $ on with 1.08 V of gate drive at -40 C
-xmvn vpd hitb VSS VSS sg13_hv_nmos w=1u l=0.5u
+* shift arm and fire down to VDD for the controller
+xsfire fire fireo VDD VSS burin_schmitt
+xsarm arm armo VDD VSS burin_schmitt
 
 * wire loads
 cw1 pc VSS 5f
@@ -103,16 +87,9 @@ cw4 out VSS 10f
 cw5 vref VSS 10f
 cw6 varm VSS 5f
 cw7 pb VSS 10f
-cw8 vpd VSS 5f
 cw9 vfire VSS 5f
-cw10 ready VSS 5f
-cw11 readyb VSS 5f
-cw12 armed VSS 5f
-cw13 armb VSS 5f
-cw14 hit VSS 5f
-cw15 hitb VSS 5f
-cw16 fire VSS 3f
-cw17 arm VSS 3f
+cw16 fire VSS 20f
+cw17 arm VSS 20f
 .ends burin_pd_core
 
 * comparator, y high when a is above b, y low while disabled
@@ -127,24 +104,20 @@ xmf o2 pb vddh vddh sg13_hv_pmos w=2u l=4u $ 1 unit, 100 nA
 xmg n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
 xmh o2 en vddh vddh sg13_hv_pmos w=0.5u l=0.5u
 xmtoff t enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* hysteresis, 30 nA into n1 while y is high
+xmhs hs pb vddh vddh sg13_hv_pmos w=0.6u l=4u
+xmhw n1 o2 hs vddh sg13_hv_pmos w=0.5u l=0.5u
+
+* output
 xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=0.5u $ threshold near VDDH/2
 xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * wire loads
-cw1 n1 vss 2f
-cw2 o2 vss 2f
+* The hysteresis loop regenerates through n1, o2 and hs. With bare device capacitance it switched in
+* picoseconds and stopped ngspice, and with 10 fF the droop deck still stopped as fire switched at tt, 0.75 V.
+* With 40 fF the switch takes about a microsecond, small against the 20 us lag of Cf at the peak.
+cw1 n1 vss 40f
+cw2 o2 vss 40f
+cw3 hs vss 20f
 .ends burin_pd_cmp
-
-* hv inverter, P/N 3 for a threshold near VDDH/2
-.subckt burin_pd_inv a y vddh vss
-xp y a vddh vddh sg13_hv_pmos w=1.5u l=0.5u
-xn y a vss vss sg13_hv_nmos w=0.5u l=0.5u
-.ends burin_pd_inv
-
-* hv NOR, series PMOS at twice the inverter width
-.subckt burin_pd_nor a b y vddh vss
-xpa pm a vddh vddh sg13_hv_pmos w=3u l=0.5u
-xpb y b pm vddh sg13_hv_pmos w=3u l=0.5u
-xna y a vss vss sg13_hv_nmos w=0.5u l=0.5u
-xnb y b vss vss sg13_hv_nmos w=0.5u l=0.5u
-.ends burin_pd_nor

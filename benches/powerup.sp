@@ -1,0 +1,27 @@
+burin logic supply cycled inside a flip, with Cp and the reservoir charged
+
+.param voc=1.2 code=8 test=1 ttest=1 test_after=1 trst=20u tzc=0.3m
+.param vrec0={0.97*2*voc} h0={voc}
+.include ctrl_logic.spice
+.include ../ip/burin_top.spice
+.include peh_env.spice
+
+* VDD falls 2 us into the flip at tzc, stays off for 20 us and ramps back in 20 us, while VDDH, Cp and the
+* reservoir stay charged. The power-on reset must clear the one-shot that was cut, so that no flip, Cp reset
+* or sample comes without its cause, and the flips must resume at the next current zero.
+.param vdd_off={tzc+2u} vdd_on={tzc+24u} vdd_ramp=20u
+.tran 5u {tzc+3.7m}
+.save v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(por_n) v(VP) v(VN) v(LA) v(LB)
++ v(VDD) v(VDDH)
+.meas tran v_min min v(VP)
+.meas tran vn_min min v(VN)
+.meas tran la_min min v(LA)
+.meas tran lb_min min v(LB)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(VDD) v(VDDH)
+.endc
+.end

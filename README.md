@@ -20,12 +20,12 @@ controller run from VDD (1.08 to 1.32 V).
                 S2 TG       +--+----+                            |          |
            VN o---+------------+          zc <-- burin_cpad      | VREC/2 --> CPHYS <-- H
                   |                                              +-- SWEX <-- vex and load_en
-      vp_hi, vn_hi <-- hv inverters on VDD                                     |
+      vp_hi, vn_hi <-- Schmitt triggers on VDD                                    |
                                                                           LOAD o
-   burin_fpg (VDD): one-shot vbf, rppd x MIM with a 4-bit trim, skip latched at each start
-   burin_ls: VDD to VDDH shifters and the flip-switch drivers
+   burin_fpg (VDD): flip timer, rppd x MIM with a 4-bit trim, tdone, wend and the power-on reset
+   burin_ls: VDD to VDDH shifters, the flip-switch drivers and the coil switch drive
    burin_bias: beta multiplier and start-up, currents to every block
-   burin_ctrl (SystemVerilog): skip, vmp, sh, pd_en, load_en, tb_en, tb_sel
+   burin_ctrl (SystemVerilog): one-shot, skip, PD latches, vmp, sh, pd_en, load_en, tb_en, tb_sel
    burin_testbuf: H (buffered) or VP onto ATEST in test mode
 ```
 
@@ -102,8 +102,8 @@ does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `S
 failure is on the list of open items in `signoff/pending`.
 
 Run the main job, the whole circuit at the typical corner tracking a step of VOC,FBR from 0.75 to 1.4 V, with a
-PNG of VREC against VT in `build/demo/`. The transient currently stops early (see Results), and the plot then
-shows the run up to that point:
+PNG of VREC against VT in `build/demo/`. It takes over an hour on one core. When the transient stops early, the
+plot shows the run up to that point and the target fails:
 
     make demo
 
@@ -111,6 +111,9 @@ Run the tests (set-up, the controller build, the unit tests and `signoff run` on
 does:
 
     make check
+
+The regulation, control-power and sampling-chain mismatch runs are too long for CI. `make whole` runs them from
+`benches/whole.toml` with `signoff sim`, which judges their rows but gives no verdict.
 
 Both commands install the Python packages of `requirements.txt` first.
 
@@ -120,8 +123,8 @@ Both commands install the Python packages of `requirements.txt` first.
 |---|---|
 | ip/ | one SPICE subcircuit a block and burin_top.spice, the level that joins them |
 | rtl/, tb/ | the controller and its Icarus testbench |
-| benches/ | ngspice decks, the flip command bench and the whole-circuit environment |
-| tools/ | the trim procedure and the plots |
+| benches/ | ngspice decks, the flip command bench, the whole-circuit environment and whole.toml for the long runs |
+| tools/ | the trim procedure, the controller's XSPICE netlist writer, the waveform measures and the plots |
 | signoff/ | burin.toml, the copy of the locked limits, and pending |
 | tests/ | unit tests of the project's own measurements |
 | doc/ | design review, design notes |

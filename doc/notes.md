@@ -24,51 +24,77 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   into 32 to 69 um segments, and the kit tie cell was replaced by a direct tie of D to VDD.
 - **The open coil rang after every flip.** The residual coil current rang on the switch junctions at about
   1 MHz for 15 us, threw LA to 3.7 V and VP to -0.53 V, and cost the whole-circuit benches about 15,000 steps a
-  flip. A 70 ohm freewheel switch across the coil damped it, but the flip bench then stalled ("timestep too
-  small", trouble at VDDH) when the switches opened on a short code with 78 % of the peak current left. A coil
-  model with part of its loss in the core (2.12 ohm in series and 1 kohm across, still Q 10 at 87 kHz) damped the
-  ringing as well, but the flip bench then stalled at ss_cold. Fix: none yet. The flip switches have no freewheel,
-  the benches keep the series model of 3.06 ohm, and the flip bench stops each run when vbf falls, before the
-  ringing. Whether LA needs a clamp on the chip is open.
-- **Flip bench at 74 s a simulation.** A 5 ns print step capped the internal step, and the open coil rang on the
-  switch junctions after vbf fell. Fix: a 20 ns step, and the deck stops when vbf falls.
+  flip. Fix: a 100 um coil switch across LA and LB closes a stage before S1 and S2 open and takes the residual
+  current, and NMOS devices hold LA and LB at VSS between flips. The flip bench now runs 30 us past the opening
+  and its lowest terminal voltage is -0.09 to -0.13 V at every corner.
+- **Coil switch to VSS pulled the PEH below ground.** In the few ns that the coil switch overlapped S1 and S2,
+  a path from LA to VSS pulled the floating PEH terminal down through the NVC. Fix: the switch sits across the
+  coil, and the holding devices to VSS close only after S1 and S2 have opened.
+- **Channel charge kicked LA and LB below ground.** The coil switch opened in a few ns and its channel charge
+  had nowhere to go. Fix: its gate falls in about 30 ns through a weak pull-down, and S1 and S2 stay open until
+  it has fallen, so the charge drains through the holding devices.
+- **VP dipped to -0.55 V as S1 and S2 opened.** Gate edges of 5 ns dumped the switches' channel charge into the
+  PEH terminals faster than the NVC could return it at VOC,FBR 0.75 V. Fix: 20 ns gate edges and an NVC pull-down
+  of twice the width that the PEH current needs.
+- **Level-shifter latch raced the flip switches.** The cross-coupled flip shifter and the NOR interlock of the
+  gate drivers oscillated for a few ns on slow edges. Fix: flip and rst are shifted through current mirrors with
+  no positive feedback.
+- **Schmitt trigger held for microseconds.** A long device at the internal node coupled an input step past the
+  rail. Fix: the long devices sit on the rail side, and the devices at that node are short.
+- **FPG idle current 190 nA at ff_hot.** Leakage of lv kit cells and an lv header. Fix: an hv header powers the
+  timer only during a one-shot, and the static gates are hv inverters, which gives 39 nA at ff_hot.
+- **skip and vbf raced at the one-shot start.** Fix: flip and rst decode from a delayed vbf, so skip has settled
+  before either rises.
+- **Power-on reset missed a short VDD cycle.** Fix: a clamp pulls the reset node to VSS as VDD falls, so a 1 ms
+  cut re-arms it. On a 10 ms ramp the release comes at 0.39 V at ss_cold after a cut, under the 0.45 V own row,
+  which stays open.
+- **NVC operating point failed.** ngspice's default rshunt let floating gates drift in the operating point. Fix:
+  the NVC bench sets rshunt to 1e14 ohm, far above every device's leakage.
 
 ## Whole circuit
 
-- **The whole-circuit transient stops with "timestep too small".** burin_top with its controller stops between
-  1.3 us and 6.8 ms into the run, most often at the first conduction of the active diode (2.83 ms in the sample
-  bench at tt), with the trouble reported at VDDH or at the VDDH source. Every block bench runs through the same
-  events alone, and so do subsets of the top level. What was tried, on the sample bench at tt with VOC,FBR 1.4 V,
-  is listed here so that the next attempt starts from it.
-  - Options, each failing at about the same point: reltol 1e-3, 5e-4, 1e-5; trtol 1 and 3; gmin 1e-10, 1e-9,
-    1e-15; cshunt 1e-16 to 5e-14; rshunt 1e12; itl4 100; KLU; trapezoidal integration; maxord 2; abstol 1e-10
-    with vntol 1e-5. A maximum step of 1 us let a reduced top level pass 3 ms, but the full top level stopped at
-    2.83 ms with steps of 1, 0.5 and 0.2 us alike.
-  - Ideal resistors in place of every rppd and rhigh, an ideal VDDH, and taking out the VNVC clamp or the
-    freewheel did not help.
-  - The top level without the FPG's zc input, or without the first zc inverter of the CPAD, passed 3 ms, as did
-    every subset that left out two of burin_sh, burin_pd and burin_testbuf. The FPG alone passes the same zc
-    edges. The trigger is therefore the FPG's kit cells switching on zc while the rest of the top level is
-    present, not one device of one block.
-  - A start from a DC operating point, in place of the start from initial conditions, fell back to ngspice's
-    transient operating point and had not finished after 5 minutes. At ss_cold the flip bench's own operating
-    point (NVC, FPG, level shifters, flip switches) fails in the same way, trouble at VDDH, while the FPG alone,
-    and the set without the FPG, both solve. Replacing the FPG's kit flip-flops by static NOR and NAND latches
-    did not change that.
-  Fix: none yet. The whole-circuit rows stay open in signoff/pending, and their runs are capped so that CI stays
-  within its time. In CI, 74 of the 126 sample runs had not stalled when they reached their 2.5 minute cap.
-- **First whole-circuit sample is wrong.** One uncapped run of the sample bench at tt, VOC,FBR 0.75 V (outside
-  CI, 22 CPU-minutes) got through a whole sample before it stalled at 9.1 ms. The window opened at 4.49 ms and
-  vpd closed it 0.325 cycle after the Cp reset, well before the VP peak, yet the held VT/2 came out 12.6 % high.
-  The same run at 1.4 V stalled at 3.4 ms. Cause: not found yet. The sampling window opened a half cycle earlier
-  than the sequence from reset predicts, so the first check is which one-shot started it, then the PD's arming
-  and the tap at the release.
-- **Power-up one-shot locked the rectifier out.** The FPG fires once as VDD comes up. Started with Cp charged to
-  VREC and the reservoir at VT, that flip left the PEH swinging below VREC, so no zc ever came (the case the
-  restart window must recover). Fix: the whole-circuit benches start with Cp empty and VREC 6 % below VT, where
-  that one-shot flips nothing and the first half cycle reaches VREC.
-- **Measures must not rest on one-shot counts.** The power-up one-shot shifts every count of vbf edges, so the
-  sample and power benches find their windows from the edges of vmp instead.
+- **Kit flip-flops in the FPG stopped the transient.** Every run stopped with "timestep too small" at the
+  active diode's first turn-on, and the stop went away when either flip-flop's clock was tied off. A transistor
+  latch that regenerates in a few picoseconds inside a 500-device matrix leaves ngspice no step it can take. Fix:
+  the one-shot's busy and skip and the PD's ready, armed and hit latches live in the controller's logic, and the
+  FPG and PD send timer done, the delayed window end and the arm and fire comparator outputs on VDD.
+- **Co-simulated controller reversed time.** With the controller in Icarus through d_cosim, runs ended with
+  "time reversal in Icarus Shim VPI" and "impossible delay" warnings, because ngspice rolls back rejected time
+  steps and Icarus cannot. Fix: `make rtl` maps the controller RTL onto XSPICE's own gates and flip-flops
+  (tools/ctrl_xspice.py), whose event queue rolls back with the analog solver.
+- **A slow edge clocked a flip-flop twice.** An adc_bridge with a band between in_low and in_high passed an
+  unknown value, and a slow rising edge went 0 to x to 1, two positive edges. Fix: the bridges switch at one
+  level, VDD/2, and every analog crossing reaches them through a Schmitt trigger.
+- **Regenerative nodes stopped the solver.** The PD comparators' hysteresis loop and the Schmitt triggers switched
+  in picoseconds with only device capacitance on their internal nodes, and runs stopped at those switches
+  ("cause unrecorded"). Fix: 10 to 20 fF of wire load on each regenerative node keeps the switch near a
+  nanosecond.
+- **Top-level operating point failed with NaN at every node.** H had no DC path while SH is open. Fix: the
+  benches set H, VP, VN and the reservoir by .ic and start from the operating point with RST_N low.
+- **The PD sent arm and fire through the half cycle before the window.** Its comparators, enabled with the OTA,
+  followed the differentiator's ripple on the tap. Fix: the comparators are enabled by SH and the OTA by pd_en.
+- **Operating point failed at ss_cold with VP and VN forced.** The benches set VP to VREC and VN to 0 by .ic,
+  which pinned both ends of the active diode's pass device at the CPAD's threshold. gmin and source stepping
+  failed, and ngspice fell back to a transient operating point after 4.5 minutes. Fix: only the reservoir and H
+  are set. VP and VN follow from the PEH current through the active diode (VP 6 mV above VREC at ss_cold).
+- **Operating point failed at ss_cold, VOC,FBR 1.4 V, with TEST high.** The test buffer running in the
+  operating point made the second solve after the controller's first evaluation fail. Fix: TEST rises with
+  RST_N after the operating point, as a tester enters test mode after reset. The top level's operating point with
+  TEST high at that corner is still open.
+- **Bare controller inputs stopped the solver.** With no capacitance on a controller input, a Schmitt trigger's
+  output edge took picoseconds, and when a comparator switched inside a 20 us step the adc bridge cut the step
+  until ngspice stopped (reproduced in the sh_pd deck with a 20 us step limit). Fix: 20 fF on each controller
+  input, the route from the block and a kit cell's input.
+- **Stops that remain.** At ff_hot with VOC,FBR 0.75 V the sample run stops as the PD's arm comparator creeps
+  across its threshold, and other runs stop as a comparator or a level detector crosses slowly. A stop moves
+  with any numerical change of the deck, so each fix is judged on several runs (doc/design_review.rst,
+  signoff/pending).
+
+- **First whole-circuit sample 12.6 % high.** The window opened a half cycle early in that design. With the
+  sequence and the PD state in the controller, the sample bench at tt gives -1.18 % at 0.75 V and -1.02 % at
+  1.4 V, with vpd 7.4 us before and 2.1 us after the VP peak.
+- **Measures must not rest on one-shot counts.** The sample and power benches find their windows from the edges
+  of vmp.
 
 ## Bias
 
@@ -93,10 +119,33 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   dipped below the detector threshold, so zc came 400 us early. Fix: a third common-gate device whose sink is
   1.5 % below the others flags VNVC 0.5 mV below VREC.
 
+- **Reversal flag ahead of the regulation threshold under mismatch.** Four of 20 fixed-seed samples at each
+  corner had the flag at or above the threshold, so zc could come while the pass device still conducted. Cause:
+  8 um2 devices in weak inversion, a gap sigma near 4.6 mV against a 5.7 mV step. Fix: sinks of 2u/96u and
+  common-gate devices of 12u/12u, which give a gap sigma of 0.58 mV and a 3-sigma gap of +2.65 mV at ss_cold
+  (own row cpad_threshold_gap).
+- **Large common-gate devices slowed the comparator.** With their wells at VNVC, their gate capacitance tied ga
+  to VNVC, and zc came 27 us late. Fix: the wells sit at VREC.
+- **Switched hysteresis sink kicked the bias by 6 mV.** The long gate coupled the falling source into ib. Fix:
+  the switch sits on the drain side.
+- **Timestep too small in the cpad bench at ss_cold.** The bench's lv inverter on zc had no capacitance on its
+  output and switched in picoseconds as the Schmitt output crossed. Fix: 2 fF of wire on that node.
+
 ## Load gating and test buffer
 
 - **Hysteresis window too wide.** With a 1/12 copy of the bias current pulled from the divider tap, the window
   was 40 to 47.5 mV at tt and ff_hot, above the 44 mV limit. Fix: a 1/14 copy, which gives 29 to 41 mV.
+- **The generic Schmitt trigger drew 55 pC a load transition on VDDH.** It crossed for 10 to 15 us as cmp moved
+  through its band. Fix: a VDDH Schmitt trigger of its own (burin_hyst_schmitt) with long, narrow rail devices,
+  3 to 13 pC.
+- **The load chattered with a fast trigger.** The sink, switched at its source, dipped the tap by 5 mV each time
+  it opened. Fix: the sink mirror is switched at its gate.
+- **PTAT window, masked by comparator lag.** The static sink shift spanned about 1.9 times over the corners,
+  hidden by a cold-heavy lag that grew with the VREC ramp (29 to 41 mV, 2.9 mV under the limit at ff_hot). Fix:
+  1 um diode units against 8 um mirrors, whose threshold difference cancels most of the PTAT rise, and a
+  faster second stage. The window is 31.7 to 36.5 mV at every corner.
+- **Timestep too small in 2 of 20 mismatch runs at tt.** The trigger's output node carried 2 fF. Fix: 10 fF on
+  every node of its feedback loop; 0 of 60 runs stopped afterwards.
 - **Test buffer phase margin 43 degrees at ff_hot.** The bias current there is 1.86 times nominal. Fix: the
   Miller capacitor was raised from 1 pF to 2 pF.
 
@@ -122,9 +171,24 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   Fix: vref and the tails are grounded while disabled.
 - **First droop run lost 313 mV.** ngspice's default gmin of 1e-12 S on the junctions of H, and the PD left off
   during tracking. Fix: the PD runs as in a real sample, and the droop deck sets gmin to 1e-15.
-- **PD latches flipped in a single step at reltol 1e-4.** Fix: the sh_pd and droop decks set reltol 1e-5, and
-  5 fF wire loads were added on the latch nodes.
+- **PD latches flipped in a single step at reltol 1e-4.** Fix: the latches moved into the controller's logic,
+  and the block benches take vpd from an XSPICE copy of them (benches/pd_latch.spice).
 - **Tap-reset release 2.17 us at ss_cold.** Fix: the rppd delay resistor was cut by 11 %, which gives 1.93 us at
   ss_cold and 1.17 us at ff_hot.
 - **Bench set-up.** Voltage injection alone was inaccurate above about 1 MHz, because Rs isolates CPD, so the
   loop benches use Tian's method.
+- **Arm threshold barely reached at ff_hot with VOC,FBR 0.75 V.** The arm offset is a bias current through an
+  rhigh string, so it grows with temperature (192 mV at ff_hot against 150 mV at tt), while the differentiator's
+  swing at the lowest VOC,FBR is about 200 mV there. The output crept across the threshold over 100 us. Fix:
+  the arm offset is 100 mV at tt, still above the tap-release transient, since the comparators only run once SH
+  has closed and the OTA has settled for half a cycle.
+- **sh_pd stopped as fire switched at tt, 0.75 V ("trouble with node fire").** The comparator outputs carried
+  3 fF. Fix: 20 fF of wire on arm and fire, the route to their Schmitt triggers. The deck then completes at
+  every corner at 0.75, 1.1 and 1.4 V.
+- **The droop deck stopped as fire switched at tt, 0.75 V ("trouble with node vddh").** The comparator's
+  hysteresis loop carried 10 fF on n1 and o2. Four changes each let that run complete (40 fF there, no
+  hysteresis, 50 fF on fire, a longer output inverter), so the stop is marginal rather than caused by one device.
+  Fix: 40 fF on n1 and o2, which slows the regeneration to about a microsecond. Backward Euler (maxord 1) also
+  completed the run, but took 26 times as long.
+- **A B-source step in the sh_pd deck stopped ngspice at the enable.** The deck made pd_en for the bench latch by
+  comparing pd_en_h with VDDH/2, a step with no edge. Fix: pd_en scales pd_en_h.
