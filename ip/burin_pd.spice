@@ -109,15 +109,15 @@ xmtoff t enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmhs hs pb vddh vddh sg13_hv_pmos w=0.6u l=4u
 xmhw n1 o2 hs vddh sg13_hv_pmos w=0.5u l=0.5u
 
-* output
-xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=0.5u $ threshold near VDDH/2
-xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=0.5u
+* output, long devices for an edge of tens of ns into the Schmitt trigger
+* With 0.5 um devices the droop deck stopped as fire switched at tt, 0.75 V (trouble with node vddh).
+xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=2u $ threshold near VDDH/2
+xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=2u
 
 * wire loads
-* The hysteresis loop regenerates through n1, o2 and hs. With bare device capacitance it switched in
-* picoseconds and stopped ngspice, and with 10 fF the droop deck still stopped as fire switched at tt, 0.75 V.
-* With 40 fF the switch takes about a microsecond, small against the 20 us lag of Cf at the peak.
-cw1 n1 vss 40f
-cw2 o2 vss 40f
+* The hysteresis loop regenerates through n1, o2 and hs, so each carries 10 to 20 fF to keep the switch
+* near a nanosecond; with bare device capacitance it took picoseconds and stopped ngspice.
+cw1 n1 vss 10f
+cw2 o2 vss 10f
 cw3 hs vss 20f
 .ends burin_pd_cmp

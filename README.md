@@ -31,68 +31,25 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 71171b8, run in
-a fresh clone. Every figure in it comes from the schematic, simulated as transistors with the kit's models at the
-corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot (1.32 V, 3.6 V, 85 C,
-passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is
-not written yet. The last two rows are the project's own (the Cp reset must not pull VP or VN below -0.3 V).
-The verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit COMMIT, run in a
+fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
+kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
+(1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
+real-number model is not written yet. The rows after the controller flow are the project's own. The verdict of
+that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 |  | cycles |  |  |  | not measured |
-| stretch: sampling within 0.55 cycle | at most 0.55 |  | cycles |  |  |  | not measured (stretch) |
-| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 |  | % |  |  |  | not measured |
-| held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
-| coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 8.09 | % of peak | ss_cold voc=1.4 | 0.7 | 8.09 | met on the schematic |
-| flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6922 |  | tt voc=1.4 | 0.6922 | 0.7295 | met on the schematic |
-| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.105 | mV | tt temp=85 voc=1.4 | 0.0403 | 2.105 | met on the schematic |
-| VREC hysteresis window of the load-gating comparator (34 +- 10 mV), transistors | at least 24, at most 44 | 41.145 | mV | ff_hot voc=1.4 | 29.009 | 41.145 | met on the schematic |
-| control power from block currents weighted by duty, fMP 1/64, VOC,FBR 1.2 V | at most 2 |  | uW |  |  |  | not measured |
-| harvested power over that with VREC held ideally at VT = 2 VOC,FBR, fMP 1/64, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured |
-| \|VREC of the model - VREC of the transistors\| / VREC, same conditions, test mode, worst of VOC,FBR 0.75 and 1.4 V | at most 2 |  | % |  |  |  | not measured |
-| stretch: PCE, (load power - control power) / the rectifier's maximum power at the measured flip, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured (stretch) |
-| whole circuit: VREC against the new VT = 2 VOC,FBR after VOC,FBR steps from 0.75 to 1.4 V, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
-| whole circuit: mean VREC against VT = 2 VOC,FBR with the load gated, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
-| phase margin of the peak detector's OTA-RC differentiator loop | at least 45 | 125.5 | deg | ff_hot | 125.5 | 143.81 | met on the schematic |
-| phase margin of the hold follower that drives the T-switch's middle node | at least 45 | 90.252 | deg | ss_cold | 90.252 | 90.266 | met on the schematic |
-| phase margin of the analog test buffer driving its pad load | at least 45 | 56.76 | deg | ff_hot | 56.76 | 78.487 | met on the schematic |
-| beta-multiplier bias: from VDDh at 90% to IREF within 10% of its final value, fast and slow supply ramps | at most 1000 | 17.792 | us | ss_cold ramp_us=10 | 0 | 17.792 | met on the schematic |
-| self-checking bench of the controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| lowest VP through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0038899 | V | ss_cold voc=1.4 | -0.0038899 | -0.0024149 | met on the schematic |
-| lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0038488 | V | ss_cold voc=0.75 | -0.0038488 | -0.0017733 | met on the schematic |
+TABLE
 
-The whole-circuit rows are not measured. The transient of burin_top with its controller stops with "timestep
-too small" at the first conduction of the active diode or at a later event, or reaches its time cap first
-(`doc/notes.md` lists what was tried). The block benches carry the figures that exist: the sampling chain alone
-(`benches/sh_pd.sp`, not a row) held VT/2 within -0.22 % at tt and -0.36 % at ff_hot. One uncapped run of the
-sample bench at tt, VOC,FBR 0.75 V, made outside CI, got through one whole-circuit sample: vpd closed the window
-0.325 cycle after the Cp reset, well before the VP peak, and the held VT/2 came out 12.6 % high, so the
-whole-circuit sequence still has a fault to find.
+The whole-circuit sample and power-up runs (burin_top with the controller as XSPICE gates) give no row value
+yet. In that run VERDICT_SAMPLE. Before it, the sample run at ff_hot with VOC,FBR 0.75 V completed with the
+window ending 0.470 cycle after its flip and the held VT/2 1.47 % low, and the power-up run (VDD cut inside a
+flip) gave no extra event at tt and ff_hot. `doc/notes.md` lists each stop that was found and removed, and
+those that remain. The sampling chain alone (`benches/sh_pd.sp`, no row) holds VT/2 within -0.21 to -0.38 % at
+every corner for VOC,FBR 0.75, 1.1 and 1.4 V.
 
 ### CPU time
 
-The run took 43 minutes on 8 cores and 310 CPU-minutes. The minutes below are summed from the run folders of
-each bench. The whole-circuit benches are capped (2.5 minutes a sample run, 8 minutes for the others), and 74 of
-the 126 sample runs and the power run stopped at their cap, which the sum of the sample runs undercounts.
-
-| bench | runs | CPU-minutes |
-|---|---|---|
-| sample | 126 | 61 (plus up to 185 at the cap) |
-| system | 6 | 20 |
-| flip | 6 | 25 |
-| droop | 6 | 19 |
-| track | 1 | 3 |
-| power | 1 | 8 (at the cap) |
-| hyst | 6 | 2 |
-| startup | 6 | 2 |
-| nvc | 6 | 1 |
-| pd_loop, follower_loop, testbuf_loop | 9 | 1 |
-| ctrl | 1 | under 0.1 |
+CPU_TEXT
 
 ## Using the project
 

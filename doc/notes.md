@@ -185,10 +185,11 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **sh_pd stopped as fire switched at tt, 0.75 V ("trouble with node fire").** The comparator outputs carried
   3 fF. Fix: 20 fF of wire on arm and fire, the route to their Schmitt triggers. The deck then completes at
   every corner at 0.75, 1.1 and 1.4 V.
-- **The droop deck stopped as fire switched at tt, 0.75 V ("trouble with node vddh").** The comparator's
-  hysteresis loop carried 10 fF on n1 and o2. Four changes each let that run complete (40 fF there, no
-  hysteresis, 50 fF on fire, a longer output inverter), so the stop is marginal rather than caused by one device.
-  Fix: 40 fF on n1 and o2, which slows the regeneration to about a microsecond. Backward Euler (maxord 1) also
-  completed the run, but took 26 times as long.
+- **The droop deck stopped as fire switched at tt, 0.75 V ("trouble with node vddh").** Four changes each let
+  that run complete (40 fF on the comparator's n1 and o2, no hysteresis, 50 fF on fire, a longer output
+  inverter), so the stop is marginal rather than caused by one device. Backward Euler (maxord 1) completed it too,
+  but took 26 times as long. 40 fF on n1 and o2 slowed the comparators so far that, in the whole circuit at
+  1.4 V, fire missed the short pulse at the Cp reset that sets ready, and the window never closed. Fix: the
+  comparators' output inverters have 2 um devices, which gives an edge of tens of ns into the Schmitt trigger.
 - **A B-source step in the sh_pd deck stopped ngspice at the enable.** The deck made pd_en for the bench latch by
   comparing pd_en_h with VDDH/2, a step with no edge. Fix: pd_en scales pd_en_h.
