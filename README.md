@@ -31,17 +31,51 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit COMMIT, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit a61ccd7, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
 real-number model is not written yet. The rows after the controller flow are the project's own. The verdict of
 that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
-TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 |  | cycles |  |  |  | not measured |
+| stretch: sampling within 0.55 cycle | at most 0.55 |  | cycles |  |  |  | not measured (stretch) |
+| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 |  | % |  |  |  | not measured |
+| held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
+| coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 6.46 | % of peak | tt voc=1.4 | 0.84 | 6.46 | met on the schematic |
+| flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6696 |  | ss_cold voc=1.4 | 0.6696 | 0.7271 | met on the schematic |
+| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.104 | mV | tt temp=85 voc=1.4 | 0.0446 | 2.104 | met on the schematic |
+| VREC hysteresis window of the load-gating comparator (34 +- 10 mV), transistors | at least 24, at most 44 | 36.131 | mV | ff_hot voc=1.4 | 32.305 | 36.131 | met on the schematic |
+| control power from block currents weighted by duty, fMP 1/64, VOC,FBR 1.2 V | at most 2 |  | uW |  |  |  | not measured |
+| harvested power over that with VREC held ideally at VT = 2 VOC,FBR, fMP 1/64, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured |
+| \|VREC of the model - VREC of the transistors\| / VREC, same conditions, test mode, worst of VOC,FBR 0.75 and 1.4 V | at most 2 |  | % |  |  |  | not measured |
+| stretch: PCE, (load power - control power) / the rectifier's maximum power at the measured flip, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured (stretch) |
+| whole circuit: VREC against the new VT = 2 VOC,FBR after VOC,FBR steps from 0.75 to 1.4 V, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
+| whole circuit: mean VREC against VT = 2 VOC,FBR with the load gated, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
+| phase margin of the peak detector's OTA-RC differentiator loop | at least 45 | 125.92 | deg | ff_hot | 125.92 | 141.86 | met on the schematic |
+| phase margin of the hold follower that drives the T-switch's middle node | at least 45 | 90.252 | deg | ss_cold | 90.252 | 90.266 | met on the schematic |
+| phase margin of the analog test buffer driving its pad load | at least 45 | 56.76 | deg | ff_hot | 56.76 | 78.487 | met on the schematic |
+| beta-multiplier bias: from VDDh at 90% to IREF within 10% of its final value, fast and slow supply ramps | at most 1000 | 17.746 | us | ss_cold ramp_us=10 | 0 | 17.746 | met on the schematic |
+| self-checking bench of the controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| lowest VP through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0047142 | V | ss_cold voc=0.75 | -0.0047142 | -0.0025201 | met on the schematic |
+| lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0046817 | V | ss_cold voc=0.75 | -0.0046817 | -0.0018725 | met on the schematic |
+| lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
+| highest of VP, VN, LA and LB above VDDH through a flip with the 27 C code, its opening and the 20 us after, transistors | at most 0.3 | -0.194 | V | ss_cold voc=1.4 | -2.0765 | -0.194 | met on the schematic |
+| one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 |  |  |  |  |  | not measured |
+| one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 |  |  |  |  |  | not measured |
+| power-on reset held after VDD reaches 90 % on a 10 us ramp from 0 V, FPG, transistors | at least 2 | 13.936 | us | ff_hot ramp_us=10 | 13.936 | 44.37 | met on the schematic |
+| power-on reset held after VDD reaches 90 % on a second 10 us ramp, after a 10 us fall and 1 ms at 0 V, FPG, transistors | at least 2 | 13.178 | us | ff_hot ramp_us=10 | 13.178 | 17.551 | met on the schematic |
+| VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
+| regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.3416 | mV | ss_cold, 3sigma of 20 samples | 3.3416 | 8.0925 | met on the schematic |
 
 The whole-circuit sample and power-up runs (burin_top with the controller as XSPICE gates) give no row value
-yet. In that run VERDICT_SAMPLE. Before it, the sample run at ff_hot with VOC,FBR 0.75 V completed with the
+yet. In that run ff_hot and tt at 1.4 V reached the peak: vpd closed the window and the flip at the peak followed, and both runs then stopped inside the hold (9.29 ms and 7.19 ms), before the next Cp reset that ends it. ff_hot at 0.75 V stopped at 3.76 ms, at the Cp reset that opens the window. Both ss_cold runs and tt at 0.75 V reached their 12-minute cap, and the operating points at tt and at ss_cold with 1.4 V fell back to ngspice's transient one. In an earlier `signoff sim` run of the sample bench, with 0.5 um output inverters in the PD comparators, the run at ff_hot with VOC,FBR 0.75 V completed with the
 window ending 0.470 cycle after its flip and the held VT/2 1.47 % low, and the power-up run (VDD cut inside a
 flip) gave no extra event at tt and ff_hot. `doc/notes.md` lists each stop that was found and removed, and
 those that remain. The sampling chain alone (`benches/sh_pd.sp`, no row) holds VT/2 within -0.21 to -0.38 % at
@@ -49,7 +83,23 @@ every corner for VOC,FBR 0.75, 1.1 and 1.4 V.
 
 ### CPU time
 
-CPU_TEXT
+The run took 27.7 minutes on 8 cores and 138 CPU-minutes (user time of the whole `.ci/run`). The minutes below are the wall time of each bench's runs, read from their run folders, so runs that reached their cap are counted at the cap.
+
+| bench | runs | minutes |
+|---|---|---|
+| flip | 6 | 67 |
+| sample | 6 | about 70 (three at the 12-minute cap) |
+| powerup | 3 | about 24 (ss_cold at the 12-minute cap) |
+| droop | 6 | 11 |
+| cpad_gap | 60 | 4 |
+| hyst | 6 | 3 |
+| startup, por, nvc | 18 | 4 |
+| pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
+| ctrl | 1 | under 0.1 |
+
+A whole-circuit one-shot costs about 2,300 accepted time steps (about 100 CPU-seconds at reltol 1e-4), most of
+them in the edges of the flip path. That is why the regulation, tracking and power runs and the 120 mismatch runs
+of the sampling chain are outside CI.
 
 ## Using the project
 

@@ -85,10 +85,11 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   output edge took picoseconds, and when a comparator switched inside a 20 us step the adc bridge cut the step
   until ngspice stopped (reproduced in the sh_pd deck with a 20 us step limit). Fix: 20 fF on each controller
   input, the route from the block and a kit cell's input.
-- **Stops that remain.** At ff_hot with VOC,FBR 0.75 V the sample run stops as the PD's arm comparator creeps
-  across its threshold, and other runs stop as a comparator or a level detector crosses slowly. A stop moves
-  with any numerical change of the deck, so each fix is judged on several runs (doc/design_review.rst,
-  signoff/pending).
+- **Stops that remain.** In the CI run of a61ccd7 the sample runs at tt and ff_hot with VOC,FBR 1.4 V closed the
+  window on vpd and flipped at the peak, then stopped inside the hold. The run at ff_hot, 0.75 V stopped at the
+  Cp reset that opens the window, and the ss_cold runs reached their cap. Each stop comes as a comparator, a
+  level detector or the flip path switches, reported as "cause unrecorded", and it moves with any numerical
+  change of the deck, so a single passing run proves little (signoff/pending).
 
 - **First whole-circuit sample 12.6 % high.** The window opened a half cycle early in that design. With the
   sequence and the PD state in the controller, the sample bench at tt gives -1.18 % at 0.75 V and -1.02 % at
