@@ -20,6 +20,16 @@ vvdd vdd_src 0 pwl(0 {vdd} {vdd_off} {vdd} {vdd_off+2u} 0 {vdd_on} 0 {vdd_on+vdd
 rvdd vdd_src VDD 1
 cvdd VDD 0 100n
 
+* Solver settings of the whole circuit
+* KLU: with ngspice's default sparse solver the top level's operating point found a zero pivot among the kit
+* resistors' internal nodes (FPG divider) and fell back to a transient one; KLU solves it and halves the time of
+* a run. abstol 0.1 nA: the kit's r3_cmc resistors carry their 80 to 160 ohm contacts as current unknowns, which
+* ngspice checks against abstol. The default 1 pA asks for 0.1 uV across a contact, below the 1 uV node
+* tolerance, and a run stopped as RST_N rose with "trouble with node ...xrb4.nr1#flow(b_re1)"; 0.1 nA asks for
+* 8 to 16 uV. noopalter: one analog operating point, then the controller's events, instead of alternating the
+* two, which at ss_cold repeated the failing operating point once for each alternation.
+.option klu abstol=1e-10 noopalter
+
 * PEH, a 150 Hz current that turns from VP to VN at tzc
 ipeh VP VN sin(0 {ip} 150 0 0 {peh_phase})
 cpeh VP VN 60n

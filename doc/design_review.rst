@@ -170,8 +170,10 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
      - No consistent start for any bench
      - Benches start from the operating point with RST_N low; the state of CREC and H is given as an
        initial condition of that operating point, and VP and VN follow from the PEH current through the
-       active diode.
-     - every bench log free of "Transient op"
+       active diode. The whole-circuit benches solve with KLU, abstol 0.1 nA and one analog operating point
+       before the controller's events, and the idle test buffer holds its tail and mirror diode at VDDH, which
+       the operating point at ss_cold with VOC,FBR 1.4 V needed.
+     - every bench log free of "Transient op"; sample and powerup logs at every corner
    * - R16
      - The first whole-circuit sample came out 12.6 % high, with vpd 0.325 cycle after the reset.
      - Blocks vt_error and every regulation row

@@ -34,6 +34,12 @@ xsnk ATEST ibd VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 
 * off: output gate to VDDH
 xoff d2 buf_on VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
+* off: tail and mirror diode to VDDH, so that no node of the idle buffer rests on leakage alone
+* With the tail free, xin2 held it a threshold under H on the tail's leakage, and the top level's operating
+* point at ss_cold with VOC,FBR 1.4 V failed in gmin and source stepping. At VDDH the pair has no drain-source
+* voltage and draws nothing. Minimum devices, off while the buffer runs.
+xtoff tail buf_on VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u ng=1
+xdoff d1 buf_on VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * miller compensation, 2 pF with a 25 kohm zero-nulling resistor
 xcc d2 cz cap_cmim w=36.5u l=36.5u

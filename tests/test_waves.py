@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 TOOLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 sys.path.insert(0, TOOLS)
 import waves  # noqa: E402
 
@@ -177,11 +179,34 @@ def test_file_round_trip_and_command(tmp_path):
     names, _ = sequence(held=1.01)
     path = tmp_path / "sample.txt"
     write(path, names)
+    shutil.copy(os.path.join(CASES, "op_converged.log"), tmp_path / "run.log")
     run = subprocess.run([sys.executable, os.path.join(TOOLS, "waves.py"), "sample", str(path)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "vt_err_pct = 1" in run.stdout
     assert "extra_events = 0" in run.stdout
+
+    # the same wave after an operating point that fell back to a transient one fails
+    shutil.copy(os.path.join(CASES, "op_transient_fallback.log"), tmp_path / "run.log")
+    run = subprocess.run([sys.executable, os.path.join(TOOLS, "waves.py"), "sample", str(path)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "transient one" in run.stderr
+
+    # and so does a wave with no simulator log beside it
+    os.remove(tmp_path / "run.log")
+    run = subprocess.run([sys.executable, os.path.join(TOOLS, "waves.py"), "sample", str(path)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def test_operating_point_log():
+    print("log: a converged operating point passes, a transient fallback fails")
+    waves.operating_point(os.path.join(CASES, "op_converged.log"))
+    with pytest.raises(waves.MeasureError):
+        waves.operating_point(os.path.join(CASES, "op_transient_fallback.log"))
+    with pytest.raises(waves.MeasureError):
+        waves.operating_point(os.path.join(CASES, "absent.log"))
 
 
 def test_garbled_file_fails(tmp_path):

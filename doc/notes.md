@@ -85,11 +85,50 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   output edge took picoseconds, and when a comparator switched inside a 20 us step the adc bridge cut the step
   until ngspice stopped (reproduced in the sh_pd deck with a 20 us step limit). Fix: 20 fF on each controller
   input, the route from the block and a kit cell's input.
-- **Stops that remain.** In the CI run of a61ccd7 the sample runs at tt and ff_hot with VOC,FBR 1.4 V closed the
-  window on vpd and flipped at the peak, then stopped inside the hold. The run at ff_hot, 0.75 V stopped at the
-  Cp reset that opens the window, and the ss_cold runs reached their cap. Each stop comes as a comparator, a
-  level detector or the flip path switches, reported as "cause unrecorded", and it moves with any numerical
-  change of the deck, so a single passing run proves little (signoff/pending).
+- **Top-level operating point failed with the sparse solver.** At tt with VOC,FBR 0.75 V, gmin stepping found a
+  zero pivot among the internal nodes of the FPG's rhigh divider ("singular matrix: check nodes
+  ...xrd1b.nr1#i1 and ...vd3s3"), the divider's nodes ran off to 1e18 V, and the transient operating point failed
+  too. With the same divider as ideal resistors the operating point converged, and with ngspice's KLU solver it
+  converges with the kit resistors. Fix: the whole-circuit environment (benches/peh_env.spice) selects KLU, which
+  also halves the time of a run (3.3 ms at tt, 1.4 V: 188 CPU-s with the sparse solver, 90 CPU-s with KLU).
+- **Contact currents of the kit resistors never converged.** With KLU the sample run stopped as RST_N rose, with
+  "trouble with node ...xhyst.xrb4.nr1#flow(b_re1)". The kit's r3_cmc resistor carries its 80 to 160 ohm contact
+  resistances as current unknowns, which ngspice checks against abstol: the default 1 pA asks for 0.1 uV across
+  a contact, below the 1 uV node tolerance. The run passed that edge with the hysteresis divider as ideal
+  resistors (diagnosis only) and with abstol at 0.1 nA, which asks for 8 to 16 uV; 10 pA still stopped. Fix:
+  abstol 0.1 nA in the whole-circuit environment. abstol bounds only these branch currents and the supplies'
+  and the coil's currents here, since the PSP and r3_cmc models make no current convergence test of their own.
+- **Operating point repeated at ss_cold.** With the controller's events alternating with the analog operating
+  point, each alternation ran the failing operating point again and fell back to a transient one each time;
+  one sample run spent more than 15 minutes there. Fix: noopalter, one analog operating point and then the
+  events.
+- **Operating point failed at ss_cold, VOC,FBR 1.4 V, with the test buffer idle.** With the buffer off its tail
+  rested a threshold under H on leakage alone, and the diode of its mirror likewise; gmin and source stepping
+  failed, and the transient operating point that followed ignored the .ic, so the run started with H at 0.02 V
+  and nothing happened. The operating point converged with the buffer or the flip switches removed (diagnosis).
+  Fix: two minimum PMOS devices pull the tail and the mirror diode to VDDH while the buffer is off; the pair then
+  has no drain-source voltage and draws nothing. The loop margin is unchanged (56.8 degrees at ff_hot).
+- **Operating point fails at tt with VOC,FBR 1.2 V (open).** The power-up and power runs fall back to a
+  transient operating point; the warnings name nodes that idle switches isolate (the FPG's wend delay line, an
+  internal node of the SH core). With any one block removed, or with rshunt of 100 Tohm, it converged, but with
+  that rshunt the operating point at ss_cold with 1.4 V fell back again and two other runs stopped, so it is not
+  kept (signoff/pending). tools/waves.py now fails a whole-circuit run whose log shows a transient operating
+  point, because that fallback ignores the .ic of the reservoir and H.
+- **Comparator and flag crossings taken in one 20 us step.** In the stopped sample runs the CPAD's comparator
+  fell 1 V and its reversal flag 0.75 V within single 20 us steps just before each stop. With KLU and abstol
+  0.1 nA and 20 us steps, none of 7 sample runs completed (stops between 0.42 and 6.96 ms, one held in its
+  operating point); with the step held to 1 us, 3 of 7 did, at about 9 CPU-minutes a run. Fix: the
+  whole-circuit benches hold the step to 1 us. With the test buffer's idle nodes held as well, all six sample
+  runs and the power-up runs at ss_cold and ff_hot completed.
+- **Stops that remain.** A stop fails at every step size from the last accepted point, down to 1e-18 s, with
+  "cause unrecorded" or a "singular matrix" warning at an unrelated idle device, and in one case with the node
+  voltages of the FPG, SH and PD diverging past 1e10 V; a higher iteration limit (itl4 40 or 100) stops at the
+  same instant. The stops come as the CPAD's flag crosses, as a Schmitt trigger regenerates (the FPG's power-on
+  trigger in the powerup run at tt) or as the flip path switches, and each one moves with any numerical change:
+  pivrel, gmin, rshunt, cshunt, trapezoidal integration, reltol 1e-3 or 1e-5, a 5 us or 0.7 us step, the kit
+  resistors replaced by ideal ones, or the PSP's induced gate noise switched off (all recorded runs on copies of
+  the deck). So a single completed run proves little, and the rows that rest on these runs stay in
+  signoff/pending.
 
 - **First whole-circuit sample 12.6 % high.** The window opened a half cycle early in that design. With the
   sequence and the PD state in the controller, the sample bench at tt gives -1.18 % at 0.75 V and -1.02 % at
