@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit a61ccd7, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 92a8ed8, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -40,9 +40,9 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 |  | cycles |  |  |  | not measured |
-| stretch: sampling within 0.55 cycle | at most 0.55 |  | cycles |  |  |  | not measured (stretch) |
-| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 |  | % |  |  |  | not measured |
+| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 | 0.48546 | cycles | ss_cold voc=1.4 | 0.46998 | 0.48546 | met on the schematic |
+| stretch: sampling within 0.55 cycle | at most 0.55 | 0.48546 | cycles | ss_cold voc=1.4 | 0.46998 | 0.48546 | met on the schematic (stretch) |
+| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 | -1.4733 | % | ff_hot voc=0.75 | -1.4733 | -1.0627 | met on the schematic |
 | held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 6.46 | % of peak | tt voc=1.4 | 0.84 | 6.46 | met on the schematic |
 | flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6696 |  | ss_cold voc=1.4 | 0.6696 | 0.7271 | met on the schematic |
@@ -56,7 +56,7 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | whole circuit: mean VREC against VT = 2 VOC,FBR with the load gated, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | phase margin of the peak detector's OTA-RC differentiator loop | at least 45 | 125.92 | deg | ff_hot | 125.92 | 141.86 | met on the schematic |
 | phase margin of the hold follower that drives the T-switch's middle node | at least 45 | 90.252 | deg | ss_cold | 90.252 | 90.266 | met on the schematic |
-| phase margin of the analog test buffer driving its pad load | at least 45 | 56.76 | deg | ff_hot | 56.76 | 78.487 | met on the schematic |
+| phase margin of the analog test buffer driving its pad load | at least 45 | 56.757 | deg | ff_hot | 56.757 | 78.483 | met on the schematic |
 | beta-multiplier bias: from VDDh at 90% to IREF within 10% of its final value, fast and slow supply ramps | at most 1000 | 17.746 | us | ss_cold ramp_us=10 | 0 | 17.746 | met on the schematic |
 | self-checking bench of the controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -67,39 +67,43 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0046817 | V | ss_cold voc=0.75 | -0.0046817 | -0.0018725 | met on the schematic |
 | lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
 | highest of VP, VN, LA and LB above VDDH through a flip with the 27 C code, its opening and the 20 us after, transistors | at most 0.3 | -0.194 | V | ss_cold voc=1.4 | -2.0765 | -0.194 | met on the schematic |
-| one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 |  |  |  |  |  | not measured |
+| one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 | 0 |  | tt voc=0.75 | 0 | 0 | met on the schematic |
 | one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 |  |  |  |  |  | not measured |
 | power-on reset held after VDD reaches 90 % on a 10 us ramp from 0 V, FPG, transistors | at least 2 | 13.936 | us | ff_hot ramp_us=10 | 13.936 | 44.37 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a second 10 us ramp, after a 10 us fall and 1 ms at 0 V, FPG, transistors | at least 2 | 13.178 | us | ff_hot ramp_us=10 | 13.178 | 17.551 | met on the schematic |
 | VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
 | regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.3416 | mV | ss_cold, 3sigma of 20 samples | 3.3416 | 8.0925 | met on the schematic |
 
-The whole-circuit sample and power-up runs (burin_top with the controller as XSPICE gates) give no row value
-yet. In that run ff_hot and tt at 1.4 V reached the peak: vpd closed the window and the flip at the peak followed, and both runs then stopped inside the hold (9.29 ms and 7.19 ms), before the next Cp reset that ends it. ff_hot at 0.75 V stopped at 3.76 ms, at the Cp reset that opens the window. Both ss_cold runs and tt at 0.75 V reached their 12-minute cap, and the operating points at tt and at ss_cold with 1.4 V fell back to ngspice's transient one. In an earlier `signoff sim` run of the sample bench, with 0.5 um output inverters in the PD comparators, the run at ff_hot with VOC,FBR 0.75 V completed with the
-window ending 0.470 cycle after its flip and the held VT/2 1.47 % low, and the power-up run (VDD cut inside a
-flip) gave no extra event at tt and ff_hot. `doc/notes.md` lists each stop that was found and removed, and
-those that remain. The sampling chain alone (`benches/sh_pd.sp`, no row) holds VT/2 within -0.21 to -0.38 % at
-every corner for VOC,FBR 0.75, 1.1 and 1.4 V.
+The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the
+zc that raises the sample request to the next sample's Cp reset, about 10.6 ms: at every corner and both ends of
+VOC,FBR the window ends 0.470 to 0.485 cycle after its flip, the held VT/2 is 1.06 to 1.47 % low, and no
+one-shot, flip, Cp reset or sample comes without its cause. The power-up run (VDD cut inside a flip) gives no
+extra event at ss_cold and ff_hot; at tt, with VOC,FBR 1.2 V, its operating point falls back to ngspice's
+transient one, which `tools/waves.py` refuses. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 1 us
+step (`benches/peh_env.spice`); `doc/notes.md` gives the reason for each and the stops that remain. The regulation,
+tracking and power runs and the sampling chain's mismatch runs are outside CI (`signoff/pending`).
 
 ### CPU time
 
-The run took 27.7 minutes on 8 cores and 138 CPU-minutes (user time of the whole `.ci/run`). The minutes below are the wall time of each bench's runs, read from their run folders, so runs that reached their cap are counted at the cap.
+The run took 20.5 minutes on 8 cores and 141 CPU-minutes (user time of the whole `.ci/run`). The minutes below are
+the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| flip | 6 | 67 |
-| sample | 6 | about 70 (three at the 12-minute cap) |
-| powerup | 3 | about 24 (ss_cold at the 12-minute cap) |
-| droop | 6 | 11 |
-| cpad_gap | 60 | 4 |
+| sample | 6 | 57 |
+| flip | 6 | 48 |
+| powerup | 3 | 20 |
+| droop | 6 | 7 |
+| cpad_gap | 60 | 3 |
 | hyst | 6 | 3 |
-| startup, por, nvc | 18 | 4 |
+| startup, por, nvc | 18 | 5 |
 | pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
 | ctrl | 1 | under 0.1 |
 
-A whole-circuit one-shot costs about 2,300 accepted time steps (about 100 CPU-seconds at reltol 1e-4), most of
-them in the edges of the flip path. That is why the regulation, tracking and power runs and the 120 mismatch runs
-of the sampling chain are outside CI.
+A whole-circuit one-shot costs about 2,300 accepted time steps at reltol 1e-4, most of them in the edges of the
+flip path, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A simulated millisecond of
+the whole circuit costs about 50 CPU-seconds, which is why the regulation (30 ms), tracking (133 ms) and power
+(20 ms) runs and the 120 mismatch runs of the sampling chain are outside CI.
 
 ## Using the project
 
@@ -109,8 +113,9 @@ does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `S
 failure is on the list of open items in `signoff/pending`.
 
 Run the main job, the whole circuit at the typical corner tracking a step of VOC,FBR from 0.75 to 1.4 V, with a
-PNG of VREC against VT in `build/demo/`. It takes over an hour on one core. When the transient stops early, the
-plot shows the run up to that point and the target fails:
+PNG of VREC against VT in `build/demo/`. It takes about two hours on one core at the 1 us time step that the
+whole-circuit benches use. When the transient stops early, the plot shows the run up to that point and the
+target fails:
 
     make demo
 
@@ -133,5 +138,5 @@ Both commands install the Python packages of `requirements.txt` first.
 | benches/ | ngspice decks, the flip command bench, the whole-circuit environment and whole.toml for the long runs |
 | tools/ | the trim procedure, the controller's XSPICE netlist writer, the waveform measures and the plots |
 | signoff/ | burin.toml, the copy of the locked limits, and pending |
-| tests/ | unit tests of the project's own measurements |
+| tests/ | unit tests of the project's own measurements, with their input files in tests/cases/ |
 | doc/ | design review, design notes |
