@@ -112,7 +112,11 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   transient operating point; the warnings name nodes that idle switches isolate (the FPG's wend delay line, an
   internal node of the SH core). With any one block removed, or with rshunt of 100 Tohm, it converged, but with
   that rshunt the operating point at ss_cold with 1.4 V fell back again and two other runs stopped, so it is not
-  kept (signoff/pending). tools/waves.py now fails a whole-circuit run whose log shows a transient operating
+  kept (signoff/pending). Comparing the operating points with rshunt of 10 and 100 Tohm shows which nodes rest on
+  leakage alone while the circuit idles: the internal node of each Schmitt trigger on the side whose stack is
+  off (0.04 against 0.32 V), the PD comparators' hysteresis nodes (0.49 against 0.97 V), the flip and rst
+  shifters' mirror nodes (3.18 against 3.26 V) and a node of the NVC's well selector. gmin stepping fails as the
+  last gmin is taken off these nodes. tools/waves.py now fails a whole-circuit run whose log shows a transient operating
   point, because that fallback ignores the .ic of the reservoir and H.
 - **Comparator and flag crossings taken in one 20 us step.** In the stopped sample runs the CPAD's comparator
   fell 1 V and its reversal flag 0.75 V within single 20 us steps just before each stop. With KLU and abstol
