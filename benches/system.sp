@@ -25,5 +25,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(VREC) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(load_en)
 + v(xtop.H) v(ref_voc) v(VDD) v(VDDH)
+* quit, or ngspice in batch mode runs the transient a second time for the .meas lines
+quit
 .endc
 .end

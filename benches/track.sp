@@ -27,5 +27,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata track.txt v(VREC) v(xtop.H) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h)
 + v(VDD) v(VDDH)
+* quit, or ngspice in batch mode runs the transient a second time for the .meas lines
+quit
 .endc
 .end

@@ -200,13 +200,15 @@ def test_file_round_trip_and_command(tmp_path):
     assert run.returncode != 0
 
 
-def test_operating_point_log():
-    print("log: a converged operating point passes, a transient fallback fails")
-    waves.operating_point(os.path.join(CASES, "op_converged.log"))
+def test_simulator_log():
+    print("log: a converged operating point passes, a transient fallback or a stop fails")
+    waves.check_log(os.path.join(CASES, "op_converged.log"))
+    with pytest.raises(waves.MeasureError, match="transient one"):
+        waves.check_log(os.path.join(CASES, "op_transient_fallback.log"))
+    with pytest.raises(waves.MeasureError, match="stopped"):
+        waves.check_log(os.path.join(CASES, "tran_stopped.log"))
     with pytest.raises(waves.MeasureError):
-        waves.operating_point(os.path.join(CASES, "op_transient_fallback.log"))
-    with pytest.raises(waves.MeasureError):
-        waves.operating_point(os.path.join(CASES, "absent.log"))
+        waves.check_log(os.path.join(CASES, "absent.log"))
 
 
 def test_garbled_file_fails(tmp_path):

@@ -198,17 +198,21 @@ def sample_figures(wave, chain=False):
     }
 
 
-def operating_point(log_path):
-    """Fail when ngspice's operating point fell back to a transient one.
+def check_log(log_path):
+    """Fail when ngspice's operating point fell back to a transient one, or when the transient stopped.
 
-    That fallback ignores the .ic of the reservoir and H and leaves bistable nodes where the ramp put them, so a
-    run that starts from it measures nothing of the design."""
+    The fallback ignores the .ic of the reservoir and H and leaves bistable nodes where the ramp put them, so a
+    run that starts from it measures nothing of the design. A stopped run still writes its waves up to the
+    stop, and a deck that ends in quit then exits with 0."""
     if not os.path.exists(log_path):
         raise MeasureError(f"{log_path}: no simulator log next to the wave file")
     with open(log_path, errors="replace") as handle:
         text = handle.read()
     if "Transient op started" in text:
         raise MeasureError(f"{log_path}: the operating point fell back to a transient one")
+    for sign in ("Timestep too small", "simulation(s) aborted"):
+        if sign in text:
+            raise MeasureError(f"{log_path}: the transient stopped ({sign})")
 
 
 def report(figures):
@@ -226,7 +230,7 @@ def main(argv):
     print(f"waves: reading {path}", flush=True)
     try:
         wave = load(path)
-        operating_point(os.path.join(os.path.dirname(os.path.abspath(path)), "run.log"))
+        check_log(os.path.join(os.path.dirname(os.path.abspath(path)), "run.log"))
         extra, counts = extra_events(wave)
         print("waves: " + ", ".join(f"{counts[key]} {key.replace('_', '-')}s ({extra[key]} extra)"
                                    for key in counts), flush=True)

@@ -116,8 +116,12 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   leakage alone while the circuit idles: the internal node of each Schmitt trigger on the side whose stack is
   off (0.04 against 0.32 V), the PD comparators' hysteresis nodes (0.49 against 0.97 V), the flip and rst
   shifters' mirror nodes (3.18 against 3.26 V) and a node of the NVC's well selector. gmin stepping fails as the
-  last gmin is taken off these nodes. tools/waves.py now fails a whole-circuit run whose log shows a transient operating
-  point, because that fallback ignores the .ic of the reservoir and H.
+  last gmin is taken off these nodes. tools/waves.py fails a whole-circuit run whose log shows a transient
+  operating point, because that fallback ignores the .ic of the reservoir and H, or a stop.
+- **The power-up, regulation and tracking runs ran twice.** In batch mode ngspice runs a deck's transient again
+  after the .control block when the deck has .meas lines, so each of these runs cost double (the power-up runs
+  of the CI run of 92a8ed8 hold two transients in their logs). Fix: their .control blocks end in quit, and since
+  a deck that quits exits with 0 after a stop, tools/waves.py reads the log for a stop.
 - **Comparator and flag crossings taken in one 20 us step.** In the stopped sample runs the CPAD's comparator
   fell 1 V and its reversal flag 0.75 V within single 20 us steps just before each stop. With KLU and abstol
   0.1 nA and 20 us steps, none of 7 sample runs completed (stops between 0.42 and 6.96 ms, one held in its
