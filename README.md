@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 92a8ed8, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 4dbada9, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -80,19 +80,24 @@ VOC,FBR the window ends 0.470 to 0.485 cycle after its flip, the held VT/2 is 1.
 one-shot, flip, Cp reset or sample comes without its cause. The power-up run (VDD cut inside a flip) gives no
 extra event at ss_cold and ff_hot; at tt, with VOC,FBR 1.2 V, its operating point falls back to ngspice's
 transient one, which `tools/waves.py` refuses. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 1 us
-step (`benches/peh_env.spice`); `doc/notes.md` gives the reason for each and the stops that remain. The regulation,
-tracking and power runs and the sampling chain's mismatch runs are outside CI (`signoff/pending`).
+step (`benches/peh_env.spice`); `doc/notes.md` gives the reason for each and the stops that remain.
+
+Outside CI, `signoff sim benches/whole.toml system` on the tree of commit 92a8ed8 (schematic, 30.3 ms runs with
+the load gated) held the mean VREC 1.11 % under VT at tt with VOC,FBR 0.75 V, 1.55 % under at ss_cold with 0.75 V
+and 1.14 % under at ss_cold with 1.4 V, with no event out of its cause; the runs at tt with 1.4 V and at ff_hot
+stopped at 27.0, 29.4 and 20.1 ms. The regulation row needs every corner, so it stays in `signoff/pending` with
+the tracking and power runs and the sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 20.5 minutes on 8 cores and 141 CPU-minutes (user time of the whole `.ci/run`). The minutes below are
-the wall time of each bench's runs, read from the times of the files in their run folders.
+The run took 16.9 minutes on 8 cores and 129 CPU-minutes (user time of the whole `.ci/run`). The minutes below
+are the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 57 |
-| flip | 6 | 48 |
-| powerup | 3 | 20 |
+| sample | 6 | 55 |
+| flip | 6 | 46 |
+| powerup | 3 | 10 |
 | droop | 6 | 7 |
 | cpad_gap | 60 | 3 |
 | hyst | 6 | 3 |
@@ -101,9 +106,9 @@ the wall time of each bench's runs, read from the times of the files in their ru
 | ctrl | 1 | under 0.1 |
 
 A whole-circuit one-shot costs about 2,300 accepted time steps at reltol 1e-4, most of them in the edges of the
-flip path, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A simulated millisecond of
-the whole circuit costs about 50 CPU-seconds, which is why the regulation (30 ms), tracking (133 ms) and power
-(20 ms) runs and the 120 mismatch runs of the sampling chain are outside CI.
+flip path, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A simulated
+millisecond of the whole circuit costs about 50 CPU-seconds, which is why the regulation (30 ms), tracking
+(133 ms) and power (20 ms) runs and the 120 mismatch runs of the sampling chain are outside CI.
 
 ## Using the project
 
