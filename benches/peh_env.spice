@@ -29,6 +29,10 @@ cvdd VDD 0 100n
 * 8 to 16 uV. noopalter: one analog operating point, then the controller's events, instead of alternating the
 * two, which at ss_cold repeated the failing operating point once for each alternation.
 .option klu abstol=1e-10 noopalter
+* Largest time step of every whole-circuit bench (.tran ... 0 {tmax}). With 20 us steps the CPAD's comparator
+* and reversal flag crossed in one or two steps (the flag fell 0.75 V in one), and none of the sample runs
+* completed; with 1 us the six sample runs complete (doc/notes.md).
+.param tmax=1u
 
 * PEH, a 150 Hz current that turns from VP to VN at tzc
 ipeh VP VN sin(0 {ip} 150 0 0 {peh_phase})

@@ -15,10 +15,7 @@ rpower energy 0 1t
 * the flip that raises the request (tzc) to the flip at the peak a cycle later (PD on for the whole cycle,
 * S/H tracking for half of it). The plain cycle runs between the two VP-high flips that follow.
 .param t_a={tzc} t_b={tzc+1/150} t_c={tzc+2/150} t_d={tzc+3/150}
-* The step is held to 1 us. With 20 us steps the CPAD's comparator and reversal flag crossed in one or two
-* steps (the flag fell 0.75 V in one), and none of the sample runs completed; with 1 us the six sample runs
-* complete (doc/notes.md).
-.tran 20u {t_d+20u} 0 1u
+.tran 20u {t_d+20u} 0 {tmax}
 .ic v(energy)=0
 .save v(energy) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(ref_half) v(VDD) v(VDDH)
 

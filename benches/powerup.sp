@@ -10,10 +10,7 @@ burin logic supply cycled inside a flip, with Cp and the reservoir charged
 * reservoir stay charged. The power-on reset must clear the one-shot that was cut, so that no flip, Cp reset
 * or sample comes without its cause, and the flips must resume at the next current zero.
 .param vdd_off={tzc+2u} vdd_on={tzc+24u} vdd_ramp=20u
-* The step is held to 1 us. With 20 us steps the CPAD's comparator and reversal flag crossed in one or two
-* steps (the flag fell 0.75 V in one), and none of the sample runs completed; with 1 us the six sample runs
-* complete (doc/notes.md).
-.tran 5u {tzc+3.7m} 0 1u
+.tran 5u {tzc+3.7m} 0 {tmax}
 .save v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(por_n) v(VP) v(VN) v(LA) v(LB)
 + v(VDD) v(VDDH)
 .meas tran v_min min v(VP)

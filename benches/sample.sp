@@ -8,10 +8,7 @@ burin half-cycle VOC sampling in test mode
 
 * The zc at tzc ends a VP-high half cycle and raises the sample request, the next one resets Cp and opens the
 * window, and the hold ends when the next sample's Cp reset starts, a cycle after that.
-* The step is held to 1 us. With 20 us steps the CPAD's comparator and reversal flag crossed in one or two
-* steps (the flag fell 0.75 V in one), and none of the sample runs completed; with 1 us the six sample runs
-* complete (doc/notes.md).
-.tran 20u {tzc+10.3m} 0 1u
+.tran 20u {tzc+10.3m} 0 {tmax}
 .save v(VP) v(xtop.tap) v(xtop.H) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h)
 + v(xtop.xsh.xcore.gr) v(ref_voc) v(VDD) v(VDDH)
 

@@ -9,10 +9,7 @@ burin whole circuit regulating VREC at VT in test mode
 * The first sample ends near tzc + 1 cycle and enables the load. VREC is averaged over the three cycles from
 * the second sample's Cp reset on.
 .param t_from={tzc+1.5/150} t_to={tzc+4.5/150}
-* The step is held to 1 us. With 20 us steps the CPAD's comparator and reversal flag crossed in one or two
-* steps (the flag fell 0.75 V in one), and none of the sample runs completed; with 1 us the six sample runs
-* complete (doc/notes.md).
-.tran 20u {t_to} 0 1u
+.tran 20u {t_to} 0 {tmax}
 .save v(VREC) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(load_en) v(xtop.H)
 + v(ref_voc) v(VDD) v(VDDH)
 .meas tran vrec_mean avg v(VREC) from={t_from} to={t_to}

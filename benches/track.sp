@@ -12,10 +12,7 @@ burin whole circuit tracking a step of VOC,FBR from 0.75 to 1.4 V
 ipeh_step VP VN sin(0 {2*3.14159265*150*60n*(voc_new-voc)} 150 {t_step} 0 0)
 vref_new ref_new 0 {voc_new}
 
-* The step is held to 1 us. With 20 us steps the CPAD's comparator and reversal flag crossed in one or two
-* steps (the flag fell 0.75 V in one), and none of the sample runs completed; with 1 us the six sample runs
-* complete (doc/notes.md).
-.tran 20u {t_to} 0 1u
+.tran 20u {t_to} 0 {tmax}
 .save v(VREC) v(xtop.H) v(ref_new) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h)
 + v(VDD) v(VDDH)
 .meas tran vrec_mean avg v(VREC) from={t_from} to={t_to}
