@@ -173,7 +173,8 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
        active diode. The whole-circuit benches solve with KLU, abstol 0.1 nA and one analog operating point
        before the controller's events, and the idle test buffer holds its tail and mirror diode at VDDH, which
        the operating point at ss_cold with VOC,FBR 1.4 V needed.
-     - every bench log free of "Transient op"; sample and powerup logs at every corner
+     - tools/waves.py refuses a sample or powerup run whose log shows "Transient op"; open: powerup at tt and
+       every droop run and one cpad_gap run still fall back (pending top_op)
    * - R16
      - The first whole-circuit sample came out 12.6 % high, with vpd 0.325 cycle after the reset.
      - Blocks vt_error and every regulation row

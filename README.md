@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 4dbada9, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 3b5f2b3, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -81,6 +81,8 @@ one-shot, flip, Cp reset or sample comes without its cause. The power-up run (VD
 extra event at ss_cold and ff_hot; at tt, with VOC,FBR 1.2 V, its operating point falls back to ngspice's
 transient one, which `tools/waves.py` refuses. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 1 us
 step (`benches/peh_env.spice`); `doc/notes.md` gives the reason for each and the stops that remain.
+All six droop runs, and one of the 60 cpad_gap runs, start from ngspice's transient operating point after gmin
+and source stepping fail, so their figures rest on a start that no check confirms (`signoff/pending`, top_op).
 
 Outside CI, `signoff sim benches/whole.toml system` on the tree of commit 92a8ed8 (schematic, 30.3 ms runs with
 the load gated) held the mean VREC 1.11 % under VT at tt with VOC,FBR 0.75 V, 1.55 % under at ss_cold with 0.75 V
@@ -90,18 +92,18 @@ the tracking and power runs and the sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 16.9 minutes on 8 cores and 129 CPU-minutes (user time of the whole `.ci/run`). The minutes below
+The run took 15.1 minutes on 8 cores and 116 CPU-minutes (user time of the whole `.ci/run`). The minutes below
 are the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 55 |
-| flip | 6 | 46 |
+| sample | 6 | 49 |
+| flip | 6 | 41 |
 | powerup | 3 | 10 |
-| droop | 6 | 7 |
+| droop | 6 | 6 |
 | cpad_gap | 60 | 3 |
 | hyst | 6 | 3 |
-| startup, por, nvc | 18 | 5 |
+| startup, por, nvc | 18 | 4 |
 | pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
 | ctrl | 1 | under 0.1 |
 
