@@ -23,6 +23,10 @@ vdiff vnvc vrec 0
 
 xcpad vnvc vrec vddh vdd 0 ib_cpad zc burin_cpad
 
+* KLU: with ngspice's default sparse solver the first point of one fixed-seed run at tt (seed 15) failed gmin
+* and source stepping and fell back to a transient operating point.
+.option klu
+
 * zc into an lv inverter, as at the flip timer
 xzp zcl zc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xzn zcl zc 0 0 sg13_lv_nmos w=0.15u l=0.13u

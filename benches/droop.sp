@@ -58,6 +58,11 @@ cload_h H 0 20f
 cload_arm arm 0 5f
 cload_fire fire 0 5f
 
+* H starts empty
+* With SH open at time zero H has no DC path, and without this the operating point failed and ngspice fell
+* back to a transient one. The first sample writes H before the hold is measured.
+.ic v(H)=0
+
 * measure times
 vtstart tstart 0 {t_start}
 vtend tend 0 {t_end}

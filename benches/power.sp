@@ -5,6 +5,7 @@ burin control power by state, weighted for fMP 1/64
 .include ctrl_logic.spice
 .include ../ip/burin_top.spice
 .include peh_env.spice
+.include start_states.spice
 
 * supply energy, integrated on a 1 F capacitor
 bpower 0 energy i=-(v(vddh_src)*i(vvddh)+v(vdd_src)*i(vvdd))

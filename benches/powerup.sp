@@ -5,6 +5,7 @@ burin logic supply cycled inside a flip, with Cp and the reservoir charged
 .include ctrl_logic.spice
 .include ../ip/burin_top.spice
 .include peh_env.spice
+.include start_states.spice
 
 * VDD falls 2 us into the flip at tzc, stays off for 20 us and ramps back in 20 us, while VDDH, Cp and the
 * reservoir stay charged. The power-on reset must clear the one-shot that was cut, so that no flip, Cp reset

@@ -49,6 +49,11 @@ xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire burin_pd
 bpden pd_en 0 v = 'v(pd_en_h) * vdd / vddh'
 xlatch VDD pd_en arm fire vpd pd_latch
 
+* the bench latch and H start empty
+* Neither has a DC path at time zero, and without this the operating point failed and ngspice fell back to a
+* transient one.
+.ic v(done)=0 v(H)=0
+
 * constants for the measures
 vtpk tpk 0 {t_peak}
 vvoc vocref 0 {voc}

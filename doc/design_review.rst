@@ -172,9 +172,11 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
        initial condition of that operating point, and VP and VN follow from the PEH current through the
        active diode. The whole-circuit benches solve with KLU, abstol 0.1 nA and one analog operating point
        before the controller's events, and the idle test buffer holds its tail and mirror diode at VDDH, which
-       the operating point at ss_cold with VOC,FBR 1.4 V needed.
-     - tools/waves.py refuses a sample or powerup run whose log shows "Transient op"; open: powerup at tt and
-       every droop run and one cpad_gap run still fall back (pending top_op)
+       the operating point at ss_cold with VOC,FBR 1.4 V needed. The power-up and power decks set .nodeset on
+       the Schmitt triggers' internal nodes, the only bistable nodes left in the analog matrix. The droop and
+       sh_pd decks set H by .ic, and cpad_gap solves with KLU.
+     - tools/waves.py refuses a whole-circuit run whose log shows "Transient op" or a stop, and reads the log of
+       every plain block deck (waves.py log); flip.py does the same for its decks
    * - R16
      - The first whole-circuit sample came out 12.6 % high, with vpd 0.325 cycle after the reset.
      - Blocks vt_error and every regulation row

@@ -211,6 +211,19 @@ def test_simulator_log():
         waves.check_log(os.path.join(CASES, "absent.log"))
 
 
+def test_log_command(tmp_path):
+    print("log: the command on a block deck's log")
+    command = [sys.executable, os.path.join(TOOLS, "waves.py"), "log"]
+    run = subprocess.run(command + [os.path.join(CASES, "op_converged.log")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    for case, says in (("op_transient_fallback.log", "transient one"), ("tran_stopped.log", "stopped")):
+        run = subprocess.run(command + [os.path.join(CASES, case)], capture_output=True, text=True)
+        assert run.returncode == 1
+        assert says in run.stderr
+    run = subprocess.run(command + [str(tmp_path / "run.log")], capture_output=True, text=True)
+    assert run.returncode == 1
+
+
 def test_garbled_file_fails(tmp_path):
     print("wave: a garbled row, a short row, a missing file")
     names, _ = sequence()

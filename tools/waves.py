@@ -221,13 +221,23 @@ def report(figures):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("sample", "chain", "events"):
-        print("usage: waves.py sample|chain|events WAVE_FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("sample", "chain", "events", "log"):
+        print("usage: waves.py sample|chain|events WAVE_FILE, or waves.py log RUN_LOG", file=sys.stderr)
         return 2
     kind, path = argv[1], argv[2]
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     print(f"waves: reading {path}", flush=True)
+
+    # block decks: only the simulator log
+    if kind == "log":
+        try:
+            check_log(path)
+        except MeasureError as error:
+            print(f"waves: {error}", file=sys.stderr)
+            return 1
+        print("waves: operating point solved, run complete", flush=True)
+        return 0
     try:
         wave = load(path)
         check_log(os.path.join(os.path.dirname(os.path.abspath(path)), "run.log"))

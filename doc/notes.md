@@ -108,7 +108,7 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   and nothing happened. The operating point converged with the buffer or the flip switches removed (diagnosis).
   Fix: two minimum PMOS devices pull the tail and the mirror diode to VDDH while the buffer is off; the pair then
   has no drain-source voltage and draws nothing. The loop margin is unchanged (56.8 degrees at ff_hot).
-- **Operating point fails at tt with VOC,FBR 1.2 V (open).** The power-up and power runs fall back to a
+- **Operating point failed at tt with VOC,FBR 1.2 V.** The power-up and power runs fell back to a
   transient operating point; the warnings name nodes that idle switches isolate (the FPG's wend delay line, an
   internal node of the SH core). With any one block removed, or with rshunt of 100 Tohm, it converged, but with
   that rshunt the operating point at ss_cold with 1.4 V fell back again and two other runs stopped, so it is not
@@ -117,7 +117,21 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   off (0.04 against 0.32 V), the PD comparators' hysteresis nodes (0.49 against 0.97 V), the flip and rst
   shifters' mirror nodes (3.18 against 3.26 V) and a node of the NVC's well selector. gmin stepping fails as the
   last gmin is taken off these nodes. tools/waves.py fails a whole-circuit run whose log shows a transient
-  operating point, because that fallback ignores the .ic of the reservoir and H, or a stop.
+  operating point, because that fallback ignores the .ic of the reservoir and H, or a stop. The kit's PSP
+  model (psp103.va) adds no gmin of its own, so once gmin stepping ends such a node has only the device
+  leakage, which at -40 C is far below 1 pA. Fix: the power-up and power decks (VOC,FBR 1.2 V) set .nodeset
+  on the internal node of each Schmitt trigger, the only bistable nodes left in the analog matrix, at its state
+  in the starting conduction (benches/start_states.spice). Their operating points then converge in dynamic
+  gmin stepping at all three corners. The same nodesets in the sample decks made the operating point at
+  ss_cold with 1.4 V fall back, and the sample decks converge without them, so they are not in the common
+  environment. The convergence at ss_cold rests on gmin stepping through these leakage-only nodes and moves
+  with small changes of the start (recorded operating-point runs: every subset of the nodesets tried failed at
+  one of the nine whole-circuit starts).
+- **Block decks started from a transient operating point.** In the droop and sh_pd decks H, and the sh_pd
+  bench's stand-in latch, have no DC path at time zero, and one fixed-seed cpad_gap run at tt (seed 15) failed
+  gmin and source stepping with ngspice's sparse solver. All three fell back to a transient operating point.
+  Fix: .ic of H and the latch to 0, which the first sample overwrites, and KLU in the cpad_gap deck. The hold
+  droop at tt, 85 C and 1.4 V moved from 2.104 to 2.032 mV, and the threshold gap stayed at 3.34 mV.
 - **The power-up, regulation and tracking runs ran twice.** In batch mode ngspice runs a deck's transient again
   after the .control block when the deck has .meas lines, so each of these runs cost double (the power-up runs
   of the CI run of 92a8ed8 hold two transients in their logs). Fix: their .control blocks end in quit, and since
@@ -137,6 +151,25 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   resistors replaced by ideal ones, or the PSP's induced gate noise switched off (all recorded runs on copies of
   the deck). So a single completed run proves little, and the rows that rest on these runs stay in
   signoff/pending.
+- **A stop needs no controller.** The CPAD's own deck (benches/cpad.sp, tt, sparse solver, abstol 1 pA) stops in
+  the same way once its step limit is raised from 1 us: 5 of 19 runs with limits of 2 to 20 us stopped, at the
+  reversal flag's rise as VNVC crosses VREC or at zc, and every run at 10 us stopped at 7.609 ms; with 1 us
+  none of 24 did. The step reported at a stop is the minimum step (1e-11 of the limit) cut by 8, so the last
+  attempt was a Newton failure at about 1e-16 s, where the matrix holds 1e10 S across the supply capacitors.
+  The node the message names there (vdd, vddh, a kit resistor's contact current) is where roundoff ends, not
+  the cause. itl4 of 100 stops at the same instants. Backward Euler (maxord 1) and trtol 1000 each removed
+  every stop of the 19, so the failure follows the second-order integration of the crossing. In the whole
+  circuit (tt, 1.4 V) backward Euler with a 20 us limit cost 180 CPU-s a simulated millisecond and still
+  stopped at 3.7 ms, so it is not used.
+- **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
+  move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
+  without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
+  active diode's turn-on instead (1.51 and 1.55 ms at tt, 20 us limit, abstol 0.1 nA).
+- **abstol blunts the step control on small nodes.** ngspice's truncation-error tolerance is a current with
+  abstol as its floor, and 0.1 nA is 100 times the default. The CPAD's comparator and flag (5 fF each) then
+  crossed 0.75 to 1 V within single 20 us steps, and the 1 us limit stands in for the step control there.
+  With abstol back at 1 pA and a 20 us limit the sample runs stopped as RST_N rose (20 us), the kit
+  resistor's contact current named.
 
 - **First whole-circuit sample 12.6 % high.** The window opened a half cycle early in that design. With the
   sequence and the PD state in the controller, the sample bench at tt gives -1.18 % at 0.75 V and -1.02 % at
