@@ -16,7 +16,10 @@ rpower energy 0 1t
 * the flip that raises the request (tzc) to the flip at the peak a cycle later (PD on for the whole cycle,
 * S/H tracking for half of it). The plain cycle runs between the two VP-high flips that follow.
 .param t_a={tzc} t_b={tzc+1/150} t_c={tzc+2/150} t_d={tzc+3/150}
-.tran 20u {t_d+20u} 0 {tmax}
+
+* The one-shots start 150 to 200 us after their current zeros, so the run ends 0.5 ms after t_d to hold the
+* seventh one.
+.tran 20u {t_d+0.5m} 0 {tmax}
 .ic v(energy)=0
 .save v(energy) v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(ref_half) v(VDD) v(VDDH)
 

@@ -160,7 +160,12 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   the cause. itl4 of 100 stops at the same instants. Backward Euler (maxord 1) and trtol 1000 each removed
   every stop of the 19, so the failure follows the second-order integration of the crossing. In the whole
   circuit (tt, 1.4 V) backward Euler with a 20 us limit cost 180 CPU-s a simulated millisecond and still
-  stopped at 3.7 ms, so it is not used.
+  stopped at 3.7 ms, so it is not used. With the zc Schmitt trigger replaced by two inverters (diagnosis
+  only), none of 56 runs with limits of 2 to 20 us stopped, against 11 of 56 with it; with two inverters ahead
+  of the trigger, so that its input switches in nanoseconds, 2 of 37 stopped. The trigger's regeneration from
+  a slow input is where these stops come from. Whole-circuit stops gather at the same kind of place: the
+  tracking run stopped at 9.655 ms with a 0.9 us and with a 1.1 us step limit as the load-gating comparator's
+  trigger switched, and the power run at 3.754 ms as the CPAD's flag cleared into its zc trigger.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
