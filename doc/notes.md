@@ -163,9 +163,14 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   stopped at 3.7 ms, so it is not used. With the zc Schmitt trigger replaced by two inverters (diagnosis
   only), none of 56 runs with limits of 2 to 20 us stopped, against 11 of 56 with it; with two inverters ahead
   of the trigger, so that its input switches in nanoseconds, 2 of 37 stopped. The trigger's regeneration from
-  a slow input is where these stops come from. Whole-circuit stops gather at the same kind of place: the
-  tracking run stopped at 9.655 ms with a 0.9 us and with a 1.1 us step limit as the load-gating comparator's
-  trigger switched, and the power run at 3.754 ms as the CPAD's flag cleared into its zc trigger.
+  a slow input is where these stops come from in that deck, and its speed sets their rate: 50 fF on each of its three
+  internal nodes gave 2 of 37 and 200 fF 3 of 37, while the same trigger of LV devices, which regenerates
+  several times faster, stopped in 16 of 37. Any hysteresis puts a fold in the analog matrix. Two monotonic
+  detectors at the two thresholds with the latch in the controller's logic would keep the hysteresis and
+  leave the matrix without a fold; that change to the plan is not made yet. Whole-circuit stops gather at the same kind of place: the
+  tracking run stopped at 9.655 ms with a 0.9 us and with a 1.1 us step limit as VREC fell to the
+  load-gating comparator's lower threshold, and the power run at 3.754 ms as the CPAD's flag cleared, one
+  inverter ahead of its zc trigger.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
