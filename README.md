@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 3b5f2b3, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 68e0cc7, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -46,7 +46,7 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 6.46 | % of peak | tt voc=1.4 | 0.84 | 6.46 | met on the schematic |
 | flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6696 |  | ss_cold voc=1.4 | 0.6696 | 0.7271 | met on the schematic |
-| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.104 | mV | tt temp=85 voc=1.4 | 0.0446 | 2.104 | met on the schematic |
+| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.032 | mV | tt temp=85 voc=1.4 | 0.0064 | 2.032 | met on the schematic |
 | VREC hysteresis window of the load-gating comparator (34 +- 10 mV), transistors | at least 24, at most 44 | 36.131 | mV | ff_hot voc=1.4 | 32.305 | 36.131 | met on the schematic |
 | control power from block currents weighted by duty, fMP 1/64, VOC,FBR 1.2 V | at most 2 |  | uW |  |  |  | not measured |
 | harvested power over that with VREC held ideally at VT = 2 VOC,FBR, fMP 1/64, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured |
@@ -68,49 +68,60 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
 | highest of VP, VN, LA and LB above VDDH through a flip with the 27 C code, its opening and the 20 us after, transistors | at most 0.3 | -0.194 | V | ss_cold voc=1.4 | -2.0765 | -0.194 | met on the schematic |
 | one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 | 0 |  | tt voc=0.75 | 0 | 0 | met on the schematic |
-| one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 |  |  |  |  |  | not measured |
+| one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a 10 us ramp from 0 V, FPG, transistors | at least 2 | 13.936 | us | ff_hot ramp_us=10 | 13.936 | 44.37 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a second 10 us ramp, after a 10 us fall and 1 ms at 0 V, FPG, transistors | at least 2 | 13.178 | us | ff_hot ramp_us=10 | 13.178 | 17.551 | met on the schematic |
 | VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
 | regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.3416 | mV | ss_cold, 3sigma of 20 samples | 3.3416 | 8.0925 | met on the schematic |
 
 The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the
-zc that raises the sample request to the next sample's Cp reset, about 10.6 ms: at every corner and both ends of
-VOC,FBR the window ends 0.470 to 0.485 cycle after its flip, the held VT/2 is 1.06 to 1.47 % low, and no
-one-shot, flip, Cp reset or sample comes without its cause. The power-up run (VDD cut inside a flip) gives no
-extra event at ss_cold and ff_hot; at tt, with VOC,FBR 1.2 V, its operating point falls back to ngspice's
-transient one, which `tools/waves.py` refuses. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 1 us
-step (`benches/peh_env.spice`); `doc/notes.md` gives the reason for each and the stops that remain.
-All six droop runs, and one of the 60 cpad_gap runs, start from ngspice's transient operating point after gmin
-and source stepping fail, so their figures rest on a start that no check confirms (`signoff/pending`, top_op).
+zc that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside
+a flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from
+a solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block
+deck, and fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit
+benches solve with KLU, abstol 0.1 nA and a 1 us step (`benches/peh_env.spice`); `doc/notes.md` gives the
+reason for each and what is known of the stops that remain.
 
-Outside CI, `signoff sim benches/whole.toml system` on the tree of commit 92a8ed8 (schematic, 30.3 ms runs with
-the load gated) held the mean VREC 1.11 % under VT at tt with VOC,FBR 0.75 V, 1.55 % under at ss_cold with 0.75 V
-and 1.14 % under at ss_cold with 1.4 V, with no event out of its cause; the runs at tt with 1.4 V and at ff_hot
-stopped at 27.0, 29.4 and 20.1 ms. The regulation row needs every corner, so it stays in `signoff/pending` with
-the tracking and power runs and the sampling chain's mismatch runs.
+Outside CI, on the schematic:
+
+- Regulation, `signoff sim benches/whole.toml system` on the tree of commit 92a8ed8 (30.3 ms runs with the load
+  gated): the mean VREC stood 1.11 % under VT at tt with VOC,FBR 0.75 V, 1.55 % under at ss_cold with 0.75 V and
+  1.14 % under at ss_cold with 1.4 V, with no event out of its cause. The runs at tt with 1.4 V and at ff_hot
+  stopped at 27.0, 29.4 and 20.1 ms.
+- Control power at tt: `signoff sim benches/whole.toml power` on the tree of commit ea1db59 stopped at 3.754 ms.
+  A copy of the deck of commit 995cfed with the step limit at 0.9 us ran to the end with no event out of its
+  cause and gave 0.652 uW (0.512 uW between samples and 59.5 nJ a sample at fMP 1/64), against the
+  specification's 2 uW. That figure comes from a changed step, not from the deck, so the row stays open.
+- Tracking, `signoff sim benches/whole.toml track` on the tree of commit 76a1d45 at tt: the run stopped at
+  23.7 ms of 133, and copies with a 0.9 us and a 1.1 us step limit stopped at 9.655 ms. No tracking figure
+  exists yet.
+
+These rows need runs that complete from the deck as it stands, so they stay in `signoff/pending` with the
+sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 15.1 minutes on 8 cores and 116 CPU-minutes (user time of the whole `.ci/run`). The minutes below
+The run took 16.9 minutes on 8 cores and 131 CPU-minutes (user time of the whole `.ci/run`). The minutes below
 are the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 49 |
-| flip | 6 | 41 |
-| powerup | 3 | 10 |
+| sample | 6 | 55 |
+| flip | 6 | 47 |
+| powerup | 3 | 12 |
 | droop | 6 | 6 |
-| cpad_gap | 60 | 3 |
+| cpad_gap | 60 | 4 |
 | hyst | 6 | 3 |
-| startup, por, nvc | 18 | 4 |
+| startup, por, nvc | 18 | 5 |
 | pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
 | ctrl | 1 | under 0.1 |
 
-A whole-circuit one-shot costs about 2,300 accepted time steps at reltol 1e-4, most of them in the edges of the
-flip path, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A simulated
-millisecond of the whole circuit costs about 50 CPU-seconds, which is why the regulation (30 ms), tracking
-(133 ms) and power (20 ms) runs and the 120 mismatch runs of the sampling chain are outside CI.
+A whole-circuit flip costs about 1,500 accepted time steps, most of them in the edges of the level shifters and
+the flip-switch drivers, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A
+simulated millisecond of the whole circuit costs about 40 to 50 CPU-seconds. A 20 us limit saved only a quarter
+of that over the first 3 ms of a sample run, where the events dominate, and two of six such runs stopped. This is why
+the regulation (30 ms), tracking (133 ms) and power (20 ms) runs and the 120 mismatch runs of the sampling chain
+are outside CI.
 
 ## Using the project
 
