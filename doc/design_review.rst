@@ -233,3 +233,58 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
      - Slack rows pass unchecked
      - Open with the flow. flip and rst are decoded in the FPG from a delayed copy of vbf.
      - Open in signoff/pending (flow)
+
+Review of the planned crossing change
+-------------------------------------
+
+Whole-circuit stops gather where a transistor Schmitt trigger regenerates from a slow input (doc/notes.md). The
+planned change replaces every trigger ahead of the controller, and the load-gating trigger, by two monotonic
+detectors at an upper and a lower threshold, with the hysteresis held by a set-reset element in the
+controller. The change was reviewed against the specification alone, with detectors sized to the present
+thresholds at tt (upper NMOS 0.35/100 um and PMOS 40/0.45 um, lower NMOS 10/0.45 um and PMOS 0.35/40 um). It
+is not built, so no row covers these cases yet. The window stayed positive at every corner (0.26 V at ss_cold,
+0.47 V at tt, 0.79 V at ff_hot), set and reset never overlapped on a monotonic edge, and the late zc, window
+end and fire edges cost less than 1e-5 of VT or of the harvest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A detector sets its threshold with a weak device that also drives its slow edge. Timer done through the
+       upper detector takes 599 ns at tt, 1804 ns at ss_cold and 330 ns at ff_hot. A die trimmed at 27 C then
+       runs 994 ns long at ss_cold, a pulse error of 17 %, so 52 % of the peak current is left at the opening.
+     - Blocks flip_residual at ss_cold
+     - Timer done is already a fast comparator edge and reaches the controller through a plain inverter pair
+       (2 to 4 ns). The delay from the comparator to the fall of VBF and its drift from 27 C join the flip
+       budget.
+     - Planned: the flip bench prints that delay at every corner
+   * - R27
+     - A cross-coupled NOR pair is a combinational loop, which fails the flow. An always_latch maps to a
+       transparent latch whose data changes 137 ps before its gate closes, so a rising crossing reads high at
+       the lower threshold on the chip while the RTL reads low. A flip-flop clocked by the upper detector stays
+       unknown when the node starts below the lower threshold at time zero.
+     - Hysteresis lost on the chip, or ctrl_reset and the slack rows fail
+     - One kit latch cell a crossing (sg13g2_dlhrq_1, D high, gate from the upper detector, reset from the lower
+       one), kept through synthesis, with a clock declared on each upper detector and recovery and removal set
+       from their physical separation.
+     - Planned: the flow's loop and endpoint checks, a gate-level Icarus run with the flow's delays, and the
+       reset test with each node held outside its window from time zero
+   * - R28
+     - RST_N held low from 5.5 to 8.6 us into a flip at VOC,FBR 1.4 V. If RST_N clears the crossing elements,
+       timer done is lost, the one-shot does not end on its timer, and S1 and S2 either stay closed until the next
+       power cycle or open at the peak of the return swing (52 mA).
+     - Harvest stops, or the latch-up hazard of R18 returns
+     - The crossing elements are on neither reset. Each follows only its own detectors.
+     - Planned: a controller bench case with RST_N low across the timer end, and a recorded whole-circuit run
+   * - R29
+     - Load-gating detectors on VDDH wired straight to the controller put 3.0 to 3.6 V on the gates of LV cells.
+     - Gate-oxide overstress at every corner
+     - These detectors run on VDD; their hv gates take the VDDH comparator's output, and vex is combined with
+       load_en in the controller and shifted once.
+     - Planned: the system bench prints the highest voltage on every controller input at ff_hot

@@ -166,8 +166,11 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   a slow input is where these stops come from in that deck, and its speed sets their rate: 50 fF on each of its three
   internal nodes gave 2 of 37 and 200 fF 3 of 37, while the same trigger of LV devices, which regenerates
   several times faster, stopped in 16 of 37. Any hysteresis puts a fold in the analog matrix. Two monotonic
-  detectors at the two thresholds with the latch in the controller's logic would keep the hysteresis and
-  leave the matrix without a fold; that change to the plan is not made yet. Whole-circuit stops gather at the same kind of place: the
+  detectors at the two thresholds with the latch in the controller's logic keep the hysteresis and leave the
+  matrix without a fold. In a copy of the CPAD deck with the zc trigger replaced by an upper and a lower
+  detector (ratioed inverters, each followed by an inverter) and an XSPICE flip-flop whose asynchronous set and
+  reset they drive, none of 37 runs stopped, and zc came 161.1 us after the current zero, as with the trigger
+  (161.1 us). That change to the plan is reviewed (doc/design_review.rst) but not built. Whole-circuit stops gather at the same kind of place: the
   tracking run stopped at 9.655 ms with a 0.9 us and with a 1.1 us step limit as VREC fell to the
   load-gating comparator's lower threshold, and the power run at 3.754 ms as the CPAD's flag cleared, one
   inverter ahead of its zc trigger.
