@@ -153,27 +153,26 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   signoff/pending.
 - **A stop needs no controller.** The CPAD's own deck (benches/cpad.sp, tt, sparse solver, abstol 1 pA) stops in
   the same way once its step limit is raised from 1 us: 5 of 19 runs with limits of 2 to 20 us stopped, at the
-  reversal flag's rise as VNVC crosses VREC or at zc, and every run at 10 us stopped at 7.609 ms; with 1 us
-  none of 24 did. The step reported at a stop is the minimum step (1e-11 of the limit) cut by 8, so the last
-  attempt was a Newton failure at about 1e-16 s, where the matrix holds 1e10 S across the supply capacitors.
-  The node the message names there (vdd, vddh, a kit resistor's contact current) is where roundoff ends, not
-  the cause. itl4 of 100 stops at the same instants. Backward Euler (maxord 1) and trtol 1000 each removed
-  every stop of the 19, so the failure follows the second-order integration of the crossing. In the whole
-  circuit (tt, 1.4 V) backward Euler with a 20 us limit cost 180 CPU-s a simulated millisecond and still
-  stopped at 3.7 ms, so it is not used. With the zc Schmitt trigger replaced by two inverters (diagnosis
-  only), none of 56 runs with limits of 2 to 20 us stopped, against 11 of 56 with it; with two inverters ahead
-  of the trigger, so that its input switches in nanoseconds, 2 of 37 stopped. The trigger's regeneration from
-  a slow input is where these stops come from in that deck, and its speed sets their rate: 50 fF on each of its three
-  internal nodes gave 2 of 37 and 200 fF 3 of 37, while the same trigger of LV devices, which regenerates
-  several times faster, stopped in 16 of 37. Any hysteresis puts a fold in the analog matrix. Two monotonic
-  detectors at the two thresholds with the latch in the controller's logic keep the hysteresis and leave the
-  matrix without a fold. In a copy of the CPAD deck with the zc trigger replaced by an upper and a lower
-  detector (ratioed inverters, each followed by an inverter) and an XSPICE flip-flop whose asynchronous set and
-  reset they drive, none of 37 runs stopped, and zc came 161.1 us after the current zero, as with the trigger
-  (161.1 us). That change to the plan is reviewed (doc/design_review.rst) but not built. Whole-circuit stops gather at the same kind of place: the
-  tracking run stopped at 9.655 ms with a 0.9 us and with a 1.1 us step limit as VREC fell to the
-  load-gating comparator's lower threshold, and the power run at 3.754 ms as the CPAD's flag cleared, one
-  inverter ahead of its zc trigger.
+  reversal flag's rise as VNVC crosses VREC or at zc, and every run at 10 us stopped at 7.609 ms; with 1 us none
+  of 24 did. The step reported at a stop is the minimum step (1e-11 of the limit) cut by 8, so the last attempt
+  was a Newton failure at about 1e-16 s, where the matrix holds 1e10 S across the supply capacitors. The node the
+  message names there (vdd, vddh, a kit resistor's contact current) is where roundoff ends, not the cause. itl4
+  of 100 stops at the same instants. Backward Euler (maxord 1) and trtol 1000 each removed every stop of the 19.
+  In the whole circuit (tt, 1.4 V) backward Euler with a 20 us limit cost 180 CPU-s a simulated millisecond and
+  still stopped at 3.7 ms, so it is not used.
+- **The Schmitt triggers cause the stops in that deck.** With the zc trigger replaced by two inverters (diagnosis
+  only), none of 56 runs with limits of 2 to 20 us stopped, against 11 of 56 with it. With two inverters ahead of
+  the trigger, so that its input switches in nanoseconds, 2 of 37 stopped. The speed of the trigger's
+  regeneration moves the rate: 50 fF on each of its three internal nodes gave 2 of 37 and 200 fF 3 of 37, while
+  the same trigger of LV devices, which regenerates faster, stopped in 16 of 37. Any hysteresis in
+  transistors puts a fold in the analog matrix. Two monotonic detectors at the two thresholds with the latch in
+  the controller's logic keep the hysteresis and leave the matrix without a fold. In a copy of the CPAD deck with
+  the zc trigger replaced by an upper and a lower detector (ratioed inverters, each followed by an inverter) and
+  an XSPICE flip-flop whose asynchronous set and reset they drive, none of 37 runs stopped, and zc came 161.1 us
+  after the current zero, as with the trigger. That change to the plan is reviewed (doc/design_review.rst, R26 to
+  R29) but not built. Whole-circuit stops gather at the same kind of place: the tracking run stopped at 9.655 ms
+  with a 0.9 us and with a 1.1 us step limit as VREC fell to the load-gating comparator's lower threshold, and
+  the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
