@@ -84,10 +84,10 @@ reason for each and what is known of the stops that remain.
 
 Outside CI, on the schematic:
 
-- Regulation, `signoff sim benches/whole.toml system` on the tree of commit 92a8ed8 (30.3 ms runs with the load
+- Regulation, `signoff sim benches/whole.toml system` on the tree of commit 043120b (30.3 ms runs with the load
   gated): the mean VREC stood 1.11 % under VT at tt with VOC,FBR 0.75 V, 1.55 % under at ss_cold with 0.75 V and
   1.14 % under at ss_cold with 1.4 V, with no event out of its cause. The runs at tt with 1.4 V and at ff_hot
-  stopped at 27.0, 29.4 and 20.1 ms.
+  stopped at 26.97, 29.36 and 20.05 ms.
 - Control power at tt: `signoff sim benches/whole.toml power` on the tree of commit ea1db59 stopped at 3.754 ms.
   A copy of the deck of commit 995cfed with the step limit at 0.9 us ran to the end with no event out of its
   cause and gave 0.652 uW (0.512 uW between samples and 59.5 nJ a sample at fMP 1/64), against the

@@ -172,7 +172,10 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   after the current zero, as with the trigger. That change to the plan is reviewed (doc/design_review.rst, R26 to
   R29) but not built. Whole-circuit stops gather at the same kind of place: the tracking run stopped at 9.655 ms
   with a 0.9 us and with a 1.1 us step limit as VREC fell to the load-gating comparator's lower threshold, and
-  the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger.
+  the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger. A copy of the
+  whole circuit with every trigger so replaced (diagnosis only, detectors and latches as in the CPAD copy) solved
+  its operating point at tt with VOC,FBR 1.2 V without nodesets and ran the power deck to its end at the 1 us
+  limit, with no event out of its cause, where the deck with the triggers stops at 3.754 ms.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
