@@ -175,7 +175,11 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger. A copy of the
   whole circuit with every trigger so replaced (diagnosis only, detectors and latches as in the CPAD copy) solved
   its operating point at tt with VOC,FBR 1.2 V without nodesets and ran the power deck to its end at the 1 us
-  limit, with no event out of its cause, where the deck with the triggers stops at 3.754 ms.
+  limit, with no event out of its cause, where the deck with the triggers stops at 3.754 ms. The same copy of
+  the tracking deck passed 23.7 ms, took the new VOC,FBR into H and stopped at 46.87 ms, inside a sampling
+  window with H 17 mV under its peak, where the PD's arm and fire comparators switch. Those comparators keep a
+  hysteresis loop of their own, the one fold that the copy left in the matrix, so the planned change must take
+  it out as well.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
