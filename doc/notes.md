@@ -177,7 +177,7 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   its operating point at tt with VOC,FBR 1.2 V without nodesets and ran the power deck to its end at the 1 us
   limit, with no event out of its cause, where the deck with the triggers stops at 3.754 ms. The same copy of
   the tracking deck passed 23.7 ms, took the new VOC,FBR into H and stopped at 46.87 ms, inside a sampling
-  window with H 17 mV under its peak, where the PD's arm and fire comparators switch. Those comparators keep a
+  window with H at 1.383 V, 17 mV under VOC,FBR near the VP peak, where the PD's arm and fire comparators switch. Those comparators keep a
   hysteresis loop of their own, the one fold that the copy left in the matrix, so the planned change must take
   it out as well.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
