@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 68e0cc7, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 76e6952, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -101,18 +101,18 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 16.9 minutes on 8 cores and 131 CPU-minutes (user time of the whole `.ci/run`). The minutes below
+The run took 11.9 minutes on 8 cores and 89 CPU-minutes (user time of the whole `.ci/run`). The minutes below
 are the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 55 |
-| flip | 6 | 47 |
-| powerup | 3 | 12 |
-| droop | 6 | 6 |
-| cpad_gap | 60 | 4 |
-| hyst | 6 | 3 |
-| startup, por, nvc | 18 | 5 |
+| sample | 6 | 40 |
+| flip | 6 | 32 |
+| powerup | 3 | 8 |
+| droop | 6 | 4 |
+| cpad_gap | 60 | 3 |
+| hyst | 6 | 2 |
+| startup, por, nvc | 18 | 4 |
 | pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
 | ctrl | 1 | under 0.1 |
 

@@ -164,22 +164,22 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   only), none of 56 runs with limits of 2 to 20 us stopped, against 11 of 56 with it. With two inverters ahead of
   the trigger, so that its input switches in nanoseconds, 2 of 37 stopped. The speed of the trigger's
   regeneration moves the rate: 50 fF on each of its three internal nodes gave 2 of 37 and 200 fF 3 of 37, while
-  the same trigger of LV devices, which regenerates faster, stopped in 16 of 37. Any hysteresis in
-  transistors puts a fold in the analog matrix. Two monotonic detectors at the two thresholds with the latch in
-  the controller's logic keep the hysteresis and leave the matrix without a fold. In a copy of the CPAD deck with
-  the zc trigger replaced by an upper and a lower detector (ratioed inverters, each followed by an inverter) and
-  an XSPICE flip-flop whose asynchronous set and reset they drive, none of 37 runs stopped, and zc came 161.1 us
+  the same trigger of LV devices, which regenerates faster, stopped in 16 of 37. Any hysteresis in transistors
+  puts a fold in the analog matrix. Two monotonic detectors at the two thresholds with the latch in the
+  controller's logic keep the hysteresis and leave the matrix without a fold. In a copy of the CPAD deck with the
+  zc trigger replaced by an upper and a lower detector (ratioed inverters, each followed by an inverter) and an
+  XSPICE flip-flop whose asynchronous set and reset they drive, none of 37 runs stopped, and zc came 161.1 us
   after the current zero, as with the trigger. That change to the plan is reviewed (doc/design_review.rst, R26 to
   R29) but not built. Whole-circuit stops gather at the same kind of place: the tracking run stopped at 9.655 ms
   with a 0.9 us and with a 1.1 us step limit as VREC fell to the load-gating comparator's lower threshold, and
-  the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger. A copy of the
-  whole circuit with every trigger so replaced (diagnosis only, detectors and latches as in the CPAD copy) solved
-  its operating point at tt with VOC,FBR 1.2 V without nodesets and ran the power deck to its end at the 1 us
-  limit, with no event out of its cause, where the deck with the triggers stops at 3.754 ms. The same copy of
-  the tracking deck passed 23.7 ms, took the new VOC,FBR into H and stopped at 46.87 ms, inside a sampling
-  window with H at 1.383 V, 17 mV under VOC,FBR near the VP peak, where the PD's arm and fire comparators switch. Those comparators keep a
-  hysteresis loop of their own, the one fold that the copy left in the matrix, so the planned change must take
-  it out as well.
+  the power run at 3.754 ms as the CPAD's flag cleared, one inverter ahead of its zc trigger. A copy of the whole
+  circuit with every trigger so replaced (diagnosis only, detectors and latches as in the CPAD copy) solved its
+  operating point at tt with VOC,FBR 1.2 V without nodesets and ran the power deck to its end at the 1 us limit,
+  with no event out of its cause, where the deck with the triggers stops at 3.754 ms. The same copy of the
+  tracking deck passed 23.7 ms, took the new VOC,FBR into H and stopped at 46.87 ms, inside a sampling window
+  with H at 1.383 V, 17 mV under VOC,FBR near the VP peak, where the PD's arm and fire comparators switch. Those
+  comparators keep a hysteresis loop of their own, the one fold that the copy left in the matrix, so the planned
+  change must take it out as well.
 - **"cause unrecorded" is the controller's inputs.** XSPICE limits how far an analog input of a code model may
   move between iterations (a quarter of its value or 0.1 V) and counts a limited input as not converged
   without naming a node. With that limit widened, the whole-circuit sample runs named nodes and stopped at the
