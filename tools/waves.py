@@ -205,7 +205,7 @@ def check_log(log_path):
     run that starts from it measures nothing of the design. A stopped run still writes its waves up to the
     stop, and a deck that ends in quit then exits with 0."""
     if not os.path.exists(log_path):
-        raise MeasureError(f"{log_path}: no simulator log next to the wave file")
+        raise MeasureError(f"{log_path}: no simulator log")
     with open(log_path, errors="replace") as handle:
         text = handle.read()
     if "Transient op started" in text:
