@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 76e6952, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 96261f0, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
@@ -101,27 +101,27 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 11.9 minutes on 8 cores and 89 CPU-minutes (user time of the whole `.ci/run`). The minutes below
+The run took 12.6 minutes on 8 cores and 97 CPU-minutes (user time of the whole `.ci/run`). The minutes below
 are the wall time of each bench's runs, read from the times of the files in their run folders.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 40 |
-| flip | 6 | 32 |
-| powerup | 3 | 8 |
+| sample | 6 | 42 |
+| flip | 6 | 33 |
+| powerup | 3 | 9 |
 | droop | 6 | 4 |
 | cpad_gap | 60 | 3 |
-| hyst | 6 | 2 |
+| hyst | 6 | 3 |
 | startup, por, nvc | 18 | 4 |
 | pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
 | ctrl | 1 | under 0.1 |
 
-A whole-circuit flip costs about 1,500 accepted time steps, most of them in the edges of the level shifters and
-the flip-switch drivers, and the 1 us step that the runs need holds a 10.6 ms run to at least 10,600 steps. A
-simulated millisecond of the whole circuit costs about 40 to 50 CPU-seconds. A 20 us limit saved only a quarter
-of that over the first 3 ms of a sample run, where the events dominate, and two of six such runs stopped. This is why
-the regulation (30 ms), tracking (133 ms) and power (20 ms) runs and the 120 mismatch runs of the sampling chain
-are outside CI.
+In the sample deck at tt (tree of commit 76a1d45, schematic) the first 3 ms cost 112 CPU-seconds at the 1 us
+step with VOC,FBR 1.4 V, 94 of them in device evaluation. With a 20 us limit the same 3 ms cost 78 to 95
+CPU-seconds and two of six runs stopped, and a flip took 1,452 of the 2,129 accepted time steps (VOC,FBR 0.75 V),
+most of them in the edges of the level shifters and the flip-switch drivers. The events, not the step limit,
+set most of the cost, which is why the regulation (30 ms), tracking (133 ms) and power (20 ms) runs and the 120
+mismatch runs of the sampling chain are outside CI.
 
 ## Using the project
 
