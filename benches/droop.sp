@@ -51,7 +51,7 @@ rsh shs sh_h 1k
 rshb shbs sh_hb 1k
 
 xsh VP tap H VDDH 0 sh_h sh_hb ibsh burin_sh
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire burin_pd
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_hb ibpd arm fire burin_pd
 
 * next-stage loads: hysteresis comparator and test buffer gates on H, controller inputs on arm and fire
 cload_h H 0 20f

@@ -35,7 +35,7 @@ xshidle 0 tapidle 0 VDDH 0 0 VDDH ibidle burin_sh
 vl vl_src 0 'vdd'
 rl vl_src VDD 1
 cl VDD 0 100n
-xpd tap VDDH VDD 0 0 VDDH 0 VDDH 0 arm fire burin_pd
+xpd tap VDDH VDD 0 0 VDDH VDDH 0 arm fire burin_pd
 cload_arm arm 0 5f
 cload_fire fire 0 5f
 

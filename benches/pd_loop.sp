@@ -37,13 +37,13 @@ rtap tapdc tap 1g
 xsh VP tap H VDDH 0 sh_h sh_hb ibsh burin_sh
 
 * loop broken between the RPD-CPD node (sum) and the OTA gate, with a voltage and a current injection
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire sum gate burin_pd_core
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_hb ibpd arm fire sum gate burin_pd_core
 vinj mid sum dc 0 ac 1
 vix mid gate dc 0
 iinj 0 mid dc 0 ac 0
 
 * burin_pd, disabled, so that its file (which holds burin_pd_core) is part of the run
-xpdoff 0 VDDH VDD 0 0 VDDH 0 VDDH 0 armoff fireoff burin_pd
+xpdoff 0 VDDH VDD 0 0 VDDH VDDH 0 armoff fireoff burin_pd
 
 * next-stage loads: hysteresis comparator and test buffer gates on H, controller inputs on arm and fire
 cload_h H 0 20f

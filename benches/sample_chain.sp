@@ -45,7 +45,7 @@ xls VDD VDDH 0 flip rst vmp sh pd_en load_en tb_en tb_sel
 + tb_en_h tb_en_hb tb_sel_h tb_sel_hb gc gh burin_ls
 xflip VP VN LA LB gn gp VDDH 0 gc gh burin_flipsw
 xsh VP tap H VDDH 0 sh_h sh_hb ib_sh burin_sh
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ib_pd arm fire burin_pd
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_hb ib_pd arm fire burin_pd
 
 * next-stage loads: the hysteresis comparator and the test buffer on H, their enables
 cload_h H 0 20f

@@ -45,7 +45,7 @@ ren ens pd_en_h 1k
 renb enbs pd_en_hb 1k
 
 xsh VP tap H VDDH 0 sh_h sh_hb ibsh burin_sh
-xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_h sh_hb ibpd arm fire burin_pd
+xpd tap VDDH VDD 0 pd_en_h pd_en_hb sh_hb ibpd arm fire burin_pd
 bpden pd_en 0 v = 'v(pd_en_h) * vdd / vddh'
 xlatch VDD pd_en arm fire vpd pd_latch
 

@@ -233,6 +233,12 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
      - Slack rows pass unchecked
      - Open with the flow. flip and rst are decoded in the FPG from a delayed copy of vbf.
      - Open in signoff/pending (flow)
+   * - H1
+     - tt and ss, 85 C, supplies high, VOC,FBR 1.4 V, sample held on M: no fire pulse at the enable, so the
+       window never closed.
+     - Harvest stops
+     - ready is set as arm falls, arm and fire high while disabled.
+     - sample_end_hot, ctrl bench
 
 Review of the planned crossing change
 -------------------------------------

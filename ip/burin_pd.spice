@@ -1,11 +1,11 @@
 * burin peak detector
 
-.subckt burin_pd tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib arm fire
-xcore tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib arm fire sum sum burin_pd_core
+.subckt burin_pd tap VDDH VDD VSS pd_en_h pd_en_hb sh_hb ib arm fire
+xcore tap VDDH VDD VSS pd_en_h pd_en_hb sh_hb ib arm fire sum sum burin_pd_core
 .ends burin_pd
 
 * core with the differentiator loop split (sum is the RPD-CPD node, gate the OTA inverting input)
-.subckt burin_pd_core tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib armo fireo sum gate
+.subckt burin_pd_core tap VDDH VDD VSS pd_en_h pd_en_hb sh_hb ib armo fireo sum gate
 
 * bias, 100 nA from ib only while enabled
 xmsw ib pd_en_h nb VSS sg13_hv_nmos w=1u l=0.5u $ switch, small for leakage
@@ -72,8 +72,8 @@ xmo4 out od VSS VSS sg13_hv_nmos w=4u l=8u
 * fire on out above vfire, arm on out below varm
 * The comparators run only while SH is closed. Enabled with the OTA, they followed the differentiator's
 * ripple through the half cycle before the window and sent the controller arm and fire pulses.
-xcmf out vfire fire pb sh_h sh_hb VDDH VSS burin_pd_cmp
-xcma varm out arm pb sh_h sh_hb VDDH VSS burin_pd_cmp
+xcmf out vfire fire pb sh_hb VDDH VSS burin_pd_cmp
+xcma varm out arm pb sh_hb VDDH VSS burin_pd_cmp
 
 * shift arm and fire down to VDD for the controller
 xsfire fire fireo VDD VSS burin_schmitt
@@ -92,8 +92,12 @@ cw16 fire VSS 20f
 cw17 arm VSS 20f
 .ends burin_pd_core
 
-* comparator, y high when a is above b, y low while disabled
-.subckt burin_pd_cmp a b y pb en enb vddh vss
+* comparator, y high when a is above b, y high while disabled
+* y falls only once the enabled comparator has decided that b is above a, so that its first falling edge in a
+* window is a decision and never the enable itself. The controller takes ready from that edge on arm.
+* There is no hysteresis loop here: a loop that regenerated inside the analog matrix stopped the transient as
+* fire switched, and the controller's edge latches take an extra edge on either output without harm.
+.subckt burin_pd_cmp a b y pb enb vddh vss
 xmt t pb vddh vddh sg13_hv_pmos w=2u l=4u $ 1 unit, 100 nA
 xma da a t vddh sg13_hv_pmos w=10u l=2u $ as the OTA pair, for offset
 xmb n1 b t vddh sg13_hv_pmos w=10u l=2u
@@ -102,12 +106,8 @@ xmd n1 da vss vss sg13_hv_nmos w=2u l=4u
 xme o2 n1 vss vss sg13_hv_nmos w=4u l=4u $ twice the mirror, balanced at 100 nA, no systematic offset
 xmf o2 pb vddh vddh sg13_hv_pmos w=2u l=4u $ 1 unit, 100 nA
 xmg n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
-xmh o2 en vddh vddh sg13_hv_pmos w=0.5u l=0.5u
+xmh o2 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ sinks xmf's 100 nA while pd_en is on before sh
 xmtoff t enb vss vss sg13_hv_nmos w=0.5u l=0.5u
-
-* hysteresis, 30 nA into n1 while y is high
-xmhs hs pb vddh vddh sg13_hv_pmos w=0.6u l=4u
-xmhw n1 o2 hs vddh sg13_hv_pmos w=0.5u l=0.5u
 
 * output, long devices for an edge of tens of ns into the Schmitt trigger
 * With 0.5 um devices the droop deck stopped as fire switched at tt, 0.75 V (trouble with node vddh).
@@ -115,9 +115,6 @@ xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=2u $ threshold near VDDH/2
 xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=2u
 
 * wire loads
-* The hysteresis loop regenerates through n1, o2 and hs, so each carries 10 to 20 fF to keep the switch
-* near a nanosecond; with bare device capacitance it took picoseconds and stopped ngspice.
 cw1 n1 vss 10f
 cw2 o2 vss 10f
-cw3 hs vss 20f
 .ends burin_pd_cmp

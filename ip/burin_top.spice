@@ -20,7 +20,7 @@ xflip VP VN LA LB gn gp VDDH VSS gc gh burin_flipsw
 
 * sampling and hold
 xsh VP tap H VDDH VSS sh_h sh_hb ib_sh burin_sh
-xpd tap VDDH VDD VSS pd_en_h pd_en_hb sh_h sh_hb ib_pd arm fire burin_pd
+xpd tap VDDH VDD VSS pd_en_h pd_en_hb sh_hb ib_pd arm fire burin_pd
 
 * load gating and test pad
 xhyst VREC H LOAD VDDH VSS load_en_h load_en_hb ib_hyst burin_hyst

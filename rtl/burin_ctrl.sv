@@ -137,9 +137,11 @@ module burin_ctrl (
         end
 
     // latch the PD's ready, armed and hit
-    always_ff @(posedge fire or negedge pd_en)
-        if (!pd_en)    ready <= 1'b0;
-        else if (!arm) ready <= 1'b1;
+    // The PD holds arm and fire high until sh enables its comparators. arm then falls only once its comparator
+    // has found the output above the arm threshold, with about 100 mV to spare, so that edge makes ready.
+    always_ff @(negedge arm or negedge pd_en)
+        if (!pd_en) ready <= 1'b0;
+        else        ready <= 1'b1;
 
     always_ff @(posedge arm or negedge pd_en)
         if (!pd_en)     armed <= 1'b0;

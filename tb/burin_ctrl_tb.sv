@@ -8,7 +8,9 @@ module burin_ctrl_tb;
     localparam real CYCLE_NS  = 2.0 * HALF_NS;
     localparam real TBF_NS    = 5760.0;          // one-shot width
     localparam real WEND_NS   = 1000.0;          // FPG delay after a window
-    localparam real SETTLE_NS = 30000.0;         // PD output settles into the fire region
+    localparam real DIP_NS    = 200.0;           // SH1 joins the tap to M and pulls the PD output under vfire
+    localparam real DECIDE_NS = 1000.0;          // arm comparator finds the output above its threshold
+    localparam real RECOVER_NS = 3000.0;         // tap release lifts the output back over vfire
     localparam real RISE_NS   = 50000.0;         // slope of the tap after the Cp reset reaches the arm threshold
     localparam real PEAK_NS   = 20000.0;         // PD fires after the VP peak
     localparam real LIMIT_NS  = 10.0e9;
@@ -16,7 +18,7 @@ module burin_ctrl_tb;
     // Both resets are low from time zero, as in a bench started from its operating point.
     logic       por_n = 1'b0, rst_n = 1'b0, test = 1'b1, tsel = 1'b0;
     logic [1:0] fs = 2'b10;
-    logic       zc = 1'b1, vp_hi = 1'b0, vn_hi = 1'b1, tdone = 1'b0, wend = 1'b1, arm = 1'b0, fire = 1'b0;
+    logic       zc = 1'b1, vp_hi = 1'b0, vn_hi = 1'b1, tdone = 1'b0, wend = 1'b1, arm = 1'b1, fire = 1'b1;
     wire        vbf, skip, vmp, sh, pd_en, load_en, tb_en, tb_sel, vpd;
 
     integer failures = 0;
@@ -160,36 +162,38 @@ module burin_ctrl_tb;
     end
 
     // run the PD comparators around the peak
+    // sh enables the comparators, which hold arm and fire high while disabled. As sh rises, the PD output dips
+    // under vfire and arm falls once decided. The output then comes back over vfire in every other window, and
+    // in the others (a held sample on M at 85 C) fire stays low until the peak.
     event peak;
+    logic fire_recovers = 1'b0;
 
-    // The enable transient pulls the output below the arm threshold first.
-    always @(posedge pd_en) begin : pd_settle
-        arm = 1'b1;
-        #(SETTLE_NS / 10.0) arm = 1'b0;
-        #(SETTLE_NS) fire = 1'b1;
+    always @(posedge sh) begin : pd_enable
+        fire_recovers = ~fire_recovers;
+        #(DIP_NS) fire = 1'b0;
+        #(DECIDE_NS - DIP_NS) arm = 1'b0;
+        #(RECOVER_NS - DECIDE_NS) if (fire_recovers) fire = 1'b1;
     end
 
-    always @(posedge vmp) begin : pd_rise
+    always @(posedge sh) begin : pd_rise
         #(RISE_NS);
-        if (pd_en) begin
-            fire = 1'b0;
-            #100 arm = 1'b1;
-        end
+        fire = 1'b0;
+        #100 arm = 1'b1;
     end
 
     always @(peak) begin : pd_peak
         #(PEAK_NS - 5000.0);
-        if (pd_en) arm = 1'b0;
+        if (sh) arm = 1'b0;
         #5000;
-        if (pd_en) fire = 1'b1;
+        if (sh) fire = 1'b1;
     end
 
-    always @(negedge pd_en) begin
-        disable pd_settle;
+    always @(negedge sh) begin
+        disable pd_enable;
         disable pd_rise;
         disable pd_peak;
-        arm  = 1'b0;
-        fire = 1'b0;
+        arm  = 1'b1;
+        fire = 1'b1;
     end
 
     // check windows and samples

@@ -293,3 +293,18 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   comparators' output inverters have 2 um devices, which gives an edge of tens of ns into the Schmitt trigger.
 - **A B-source step in the sh_pd deck stopped ngspice at the enable.** The deck made pd_en for the bench latch by
   comparing pd_en_h with VDDH/2, a step with no edge. Fix: pd_en scales pd_en_h.
+- **The second window never closed at 85 C with both supplies high.** At tt and ss with 85 C, VDD 1.32 V, VDDH
+  3.6 V and VOC,FBR 1.4 V, a window that starts with the previous sample on M and H stayed open, so the PEH
+  stayed open and the harvest stopped. ready was set only by a fire pulse as sh enabled the comparators, with the
+  output 9 mV above vfire. As sh rose, SH1 joined the tap to M while the tap reset still held it, and the output
+  fell to about 28 mV under vfire within 0.2 us, so no pulse came. At 27 C the tap release lifted the output
+  back 19 mV over vfire 10 us later, and at 85 C only 2 mV, which the comparator never reported. Fix: the
+  comparators hold arm and fire high while disabled (o2 pulled low), so arm falls only once its comparator has
+  found the output above varm, and the controller sets ready on that fall. At tt, 85 C arm falls 0.5 us after sh
+  with the output 90 mV above varm. A first version also cut the comparator's sources while disabled with a
+  series PMOS; its turn-on kicked the PD's bias and pulled the output 85 mV low, so it was dropped, at the cost
+  of 100 nA per comparator for the half cycle between pd_en and sh. The comparators' hysteresis loop then
+  stopped the tt run at 6.957 ms as fire regenerated at the peak (n1 and o2 moving in the last steps); the loop
+  was removed, since the controller's edge latches take extra edges on arm and fire without harm. Rows
+  sample_end_hot (signoff/burin.toml) and the ctrl bench's windows in which fire stays low from sh to the peak
+  hold the case.
