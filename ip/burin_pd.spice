@@ -76,8 +76,10 @@ xcmf out vfire fire pb sh_hb VDDH VSS burin_pd_cmp
 xcma varm out arm pb sh_hb VDDH VSS burin_pd_cmp
 
 * shift arm and fire down to VDD for the controller
-xsfire fire fireo VDD VSS burin_schmitt
-xsarm arm armo VDD VSS burin_schmitt
+* Plain inverters, not Schmitt triggers: a trigger that regenerated on arm stopped the sample run at ss_cold,
+* and the comparators' edges are monotonic, so the controller's single-level inputs see each crossing once.
+xsfire fire fireo VDD VSS burin_pd_shift
+xsarm arm armo VDD VSS burin_pd_shift
 
 * wire loads
 cw1 pc VSS 5f
@@ -109,7 +111,7 @@ xmg n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ minimum, off the signal path
 xmh o2 enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ sinks xmf's 100 nA while pd_en is on before sh
 xmtoff t enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* output, long devices for an edge of tens of ns into the Schmitt trigger
+* output, long devices for an edge of tens of ns into the level shift
 * With 0.5 um devices the droop deck stopped as fire switched at tt, 0.75 V (trouble with node vddh).
 xmyp y o2 vddh vddh sg13_hv_pmos w=1.5u l=2u $ threshold near VDDH/2
 xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=2u
@@ -118,3 +120,15 @@ xmyn y o2 vss vss sg13_hv_nmos w=0.5u l=2u
 cw1 n1 vss 10f
 cw2 o2 vss 10f
 .ends burin_pd_cmp
+
+* VDDH to VDD shift, two inverters on VDD with hv gates for the VDDH input
+.subckt burin_pd_shift a y vdd vss
+xn1 yb a vss vss sg13_hv_nmos w=0.5u l=0.45u
+xp1 yb a vdd vdd sg13_hv_pmos w=1u l=0.45u
+xn2 y yb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xp2 y yb vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* wire loads
+cw1 yb vss 2f
+cw2 y vss 3f
+.ends burin_pd_shift

@@ -305,6 +305,9 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   series PMOS; its turn-on kicked the PD's bias and pulled the output 85 mV low, so it was dropped, at the cost
   of 100 nA per comparator for the half cycle between pd_en and sh. The comparators' hysteresis loop then
   stopped the tt run at 6.957 ms as fire regenerated at the peak (n1 and o2 moving in the last steps); the loop
-  was removed, since the controller's edge latches take extra edges on arm and fire without harm. Rows
-  sample_end_hot (signoff/burin.toml) and the ctrl bench's windows in which fire stays low from sh to the peak
-  hold the case.
+  was removed, since the controller's edge latches take extra edges on arm and fire without harm. The clean-clone
+  CI run then stopped the ss_cold sample run with VOC,FBR 0.75 V at 10.5001 ms, 55 us into the second window,
+  as arm rose (the arm comparator's n1 and o2 moving in the last steps, its Schmitt trigger next). With arm and
+  fire shifted to VDD by two plain inverters in place of the Schmitt triggers, that run and the tt run at 85 C
+  complete. Rows sample_end_hot (signoff/burin.toml) and the ctrl bench's windows in which fire stays low from
+  sh to the peak hold the case.
