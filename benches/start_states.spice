@@ -7,5 +7,4 @@
 * and with them the operating point at ss_cold with VOC,FBR 1.4 V fell back, so only the 1.2 V decks include
 * this file.
 .nodeset v(xtop.xcpad.xzs.yb)=0 v(xtop.xnvc.xsvp.yb)={vdd} v(xtop.xnvc.xsvn.yb)=0
-+ v(xtop.xfpg.xsdone.yb)=0 v(xtop.xfpg.xswend.yb)=0 v(xtop.xfpg.xspor.yb)=0
-+ v(xtop.xpd.xcore.xsarm.yb)={vdd} v(xtop.xpd.xcore.xsfire.yb)={vdd} v(xtop.xhyst.xst.yb)=0
++ v(xtop.xfpg.xsdone.yb)=0 v(xtop.xfpg.xswend.yb)=0 v(xtop.xfpg.xspor.yb)=0 v(xtop.xhyst.xst.yb)=0

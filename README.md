@@ -79,7 +79,7 @@ zc that raises the sample request to the next sample's Cp reset, about 10.6 ms. 
 a flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from
 a solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block
 deck, and fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit
-benches solve with KLU, abstol 0.1 nA and a 1 us step (`benches/peh_env.spice`); `doc/notes.md` gives the
+benches solve with KLU, abstol 0.1 nA and a 0.5 us step limit (`benches/peh_env.spice`); `doc/notes.md` gives the
 reason for each and what is known of the stops that remain.
 
 Outside CI, on the schematic:
@@ -131,8 +131,8 @@ does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `S
 failure is on the list of open items in `signoff/pending`.
 
 Run the main job, the whole circuit at the typical corner tracking a step of VOC,FBR from 0.75 to 1.4 V, with a
-PNG of VREC against VT in `build/demo/`. It takes about two hours on one core at the 1 us time step that the
-whole-circuit benches use. When the transient stops early, the plot shows the run up to that point and the
+PNG of VREC against VT in `build/demo/`. It takes about three hours on one core at the 0.5 us step limit that
+the whole-circuit benches use. When the transient stops early, the plot shows the run up to that point and the
 target fails:
 
     make demo

@@ -189,6 +189,27 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   crossed 0.75 to 1 V within single 20 us steps, and the 1 us limit stands in for the step control there.
   With abstol back at 1 pA and a 20 us limit the sample runs stopped as RST_N rose (20 us), the kit
   resistor's contact current named.
+- **A Newton failure at a crossing is never retried from the last accepted point.** ngspice evaluates the kit's
+  OSDI models (PSP, r3_cmc) at the previous Newton iterate, and after a failed time point it retries from that
+  iterate, where its built-in devices would extrapolate from the last accepted point. Once an iterate lands
+  where the matrix is singular (KLU found a numerical rank of 31 of about 3,900), every retry down to 1e-18 s
+  factors the same matrix and fails: the "fails at every step size" of the stops above. With the PD change of
+  the second-window fix, three of the eight CI sample runs stopped so at the 1 us limit: tt with VOC,FBR 1.4 V
+  at 8.218 ms and ss_cold with 0.75 V at 8.569 ms as the CPAD's det rose 0.28 V a step and off fell (the active
+  diode's turn-on), and ss_cold at 85 C with both supplies high at 6.969 ms as the PD's fire comparator
+  switched. itl4 50 and 100 stopped at the same instants, chgtol 1e-17 at 0.42 ms, the sparse solver at 1.56 ms.
+  rshunt 1e12 let all eight complete but moved the held VT/2 by 0.3 % (1 pS on every high-impedance node), and
+  1e14 left one stop. Fix: the step limit is 0.5 us. All eight CI runs, the power-up runs at the three corners
+  and five more (VOC,FBR 0.9 V at ss_cold, 1.1 V at each corner, 0.75 V at tt with 85 C and both supplies high)
+  complete, and six of the CI runs again with reltol 2e-4; the held VT/2 moves by under 0.002 % of VOC,FBR and
+  the end of the window by under 0.0001 cycle, and a run costs about half as much again. The crossings
+  themselves remain, so the planned detectors stay the fix (signoff/pending, whole_circuit_stops).
+- **The operating point at ss_cold with VOC,FBR 1.4 V fell back to a transient one.** The FPG's flip and
+  Cp-reset level shifts are current mirrors whose diode nodes idle on leakage. Gmin stepping loads those nodes
+  and turns the mirrors on, so its path starts with the NVC's reset clamping VP and VN, and the path folded at
+  1.9 uS where the clamps let go. Which corner failed moved with the PD change and with nodesets (tt then).
+  Fix: the two level-shift outputs are held low through the operating point, as they are at time zero, and the
+  operating point converges in the eight CI sample runs and the three power-up runs.
 
 - **First whole-circuit sample 12.6 % high.** The window opened a half cycle early in that design. With the
   sequence and the PD state in the controller, the sample bench at tt gives -1.18 % at 0.75 V and -1.02 % at
