@@ -31,22 +31,23 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 96261f0, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 599a3c1, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
-(1.32 V, 3.6 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the
-real-number model is not written yet. The rows after the controller flow are the project's own. The verdict of
-that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+(1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
+their passives) at 85 C with VDD 1.32 V and VDDH 3.6 V. No block is drawn yet, so no figure comes from an extracted
+layout, and the real-number model is not written yet. The rows after the controller flow are the project's own. The
+verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 | 0.48546 | cycles | ss_cold voc=1.4 | 0.46998 | 0.48546 | met on the schematic |
-| stretch: sampling within 0.55 cycle | at most 0.55 | 0.48546 | cycles | ss_cold voc=1.4 | 0.46998 | 0.48546 | met on the schematic (stretch) |
-| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 | -1.4733 | % | ff_hot voc=0.75 | -1.4733 | -1.0627 | met on the schematic |
+| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 | 0.48521 | cycles | ss_cold voc=1.4 | 0.47002 | 0.48521 | met on the schematic |
+| stretch: sampling within 0.55 cycle | at most 0.55 | 0.48521 | cycles | ss_cold voc=1.4 | 0.47002 | 0.48521 | met on the schematic (stretch) |
+| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 | -1.4619 | % | ff_hot voc=0.75 | -1.4619 | -1.0586 | met on the schematic |
 | held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 6.46 | % of peak | tt voc=1.4 | 0.84 | 6.46 | met on the schematic |
 | flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6696 |  | ss_cold voc=1.4 | 0.6696 | 0.7271 | met on the schematic |
-| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.032 | mV | tt temp=85 voc=1.4 | 0.0064 | 2.032 | met on the schematic |
+| droop of the held VT/2 over 860 ms at 85 C (judged on the extracted layout once it is drawn) | at most 8 | 2.053 | mV | tt temp=85 voc=1.4 | 0.0178 | 2.053 | met on the schematic |
 | VREC hysteresis window of the load-gating comparator (34 +- 10 mV), transistors | at least 24, at most 44 | 36.131 | mV | ff_hot voc=1.4 | 32.305 | 36.131 | met on the schematic |
 | control power from block currents weighted by duty, fMP 1/64, VOC,FBR 1.2 V | at most 2 |  | uW |  |  |  | not measured |
 | harvested power over that with VREC held ideally at VT = 2 VOC,FBR, fMP 1/64, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured |
@@ -54,7 +55,7 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | stretch: PCE, (load power - control power) / the rectifier's maximum power at the measured flip, worst over VOC,FBR 0.75 to 1.4 V, model | at least 95 |  | % |  |  |  | not measured (stretch) |
 | whole circuit: VREC against the new VT = 2 VOC,FBR after VOC,FBR steps from 0.75 to 1.4 V, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | whole circuit: mean VREC against VT = 2 VOC,FBR with the load gated, transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
-| phase margin of the peak detector's OTA-RC differentiator loop | at least 45 | 125.92 | deg | ff_hot | 125.92 | 141.86 | met on the schematic |
+| phase margin of the peak detector's OTA-RC differentiator loop | at least 45 | 125.73 | deg | ff_hot | 125.73 | 141.54 | met on the schematic |
 | phase margin of the hold follower that drives the T-switch's middle node | at least 45 | 90.252 | deg | ss_cold | 90.252 | 90.266 | met on the schematic |
 | phase margin of the analog test buffer driving its pad load | at least 45 | 56.757 | deg | ff_hot | 56.757 | 78.483 | met on the schematic |
 | beta-multiplier bias: from VDDh at 90% to IREF within 10% of its final value, fast and slow supply ramps | at most 1000 | 17.746 | us | ss_cold ramp_us=10 | 0 | 17.746 | met on the schematic |
@@ -63,6 +64,7 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| sampling pulse ends after the flip that starts it, previous sample held on M and H, 85 C, VDD 1.32 V, VDDH 3.6 V, transistors | at most 0.6 | 0.4822 | cycles | ss_cold temp=85 vdd=1.32 vddh=3.6 voc=1.4 | 0.48068 | 0.4822 | met on the schematic |
 | lowest VP through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0047142 | V | ss_cold voc=0.75 | -0.0047142 | -0.0025201 | met on the schematic |
 | lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0046817 | V | ss_cold voc=0.75 | -0.0046817 | -0.0018725 | met on the schematic |
 | lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
@@ -74,13 +76,13 @@ that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 | VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
 | regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.3416 | mV | ss_cold, 3sigma of 20 samples | 3.3416 | 8.0925 | met on the schematic |
 
-The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the
-zc that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside
-a flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from
-a solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block
-deck, and fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit
-benches solve with KLU, abstol 0.1 nA and a 0.5 us step limit (`benches/peh_env.spice`); `doc/notes.md` gives the
-reason for each and what is known of the stops that remain.
+The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the zc
+that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside a
+flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from a
+solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block deck,
+and fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit benches
+solve with KLU, abstol 0.1 nA and a 0.5 us step limit (`benches/peh_env.spice`); `doc/notes.md` gives the reason
+for each and what is known of the stops that remain.
 
 Outside CI, on the schematic:
 
@@ -101,19 +103,20 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 12.6 minutes on 8 cores and 97 CPU-minutes (user time of the whole `.ci/run`). The minutes below
-are the wall time of each bench's runs, read from the times of the files in their run folders.
+The run took 7.8 minutes on 8 cores, from the clone to the verdict, and its simulations about 50 CPU-minutes, the
+sum of the minutes below. Each is the time of a bench's runs, from each run's command file to its last output file
+in its run folder, summed over the runs.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 6 | 42 |
-| flip | 6 | 33 |
-| powerup | 3 | 9 |
-| droop | 6 | 4 |
-| cpad_gap | 60 | 3 |
-| hyst | 6 | 3 |
-| startup, por, nvc | 18 | 4 |
-| pd_loop, follower_loop, testbuf_loop | 9 | under 1 |
+| sample | 8 | 26.4 |
+| flip | 6 | 13.8 |
+| powerup | 3 | 4.1 |
+| droop | 6 | 1.7 |
+| cpad_gap | 60 | 1.4 |
+| hyst | 6 | 1.0 |
+| startup, por, nvc | 18 | 1.7 |
+| pd_loop, follower_loop, testbuf_loop | 9 | 0.2 |
 | ctrl | 1 | under 0.1 |
 
 In the sample deck at tt (tree of commit 76a1d45, schematic) the first 3 ms cost 112 CPU-seconds at the 1 us
