@@ -154,8 +154,8 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
        no clock edge, and later at flip starts.
      - Blocks every whole-circuit row
      - The busy and skip flip-flops and the PD's ready, armed and hit latches are in rtl/burin_ctrl.sv. The
-       FPG gives tdone and wend, the PD gives arm and fire, each through a Schmitt trigger. trtol stays at
-       ngspice's 1 with the controller present.
+       FPG gives tdone and wend, each through a Schmitt trigger, and the PD gives arm and fire through two
+       inverters each. trtol stays at ngspice's 1 with the controller present.
      - sample, system, track, power at every corner; extra_events
    * - R14
      - The flip bench stopped as vbf fell, so the opening was never simulated; in the whole circuit LA rang to
