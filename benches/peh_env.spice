@@ -30,11 +30,9 @@ cvdd VDD 0 100n
 * two, which at ss_cold repeated the failing operating point once for each alternation.
 .option klu abstol=1e-10 noopalter
 * Largest time step of every whole-circuit bench (.tran ... 0 {tmax}). The truncation check does not see the
-* femtofarad comparator nodes, so the limit bounds how far they move in a step. A Newton failure at a crossing
-* cannot be retried: the kit's OSDI models are evaluated at the failed iterate, so every smaller step fails too
-* (doc/notes.md). With 20 us none of the sample runs completed; with 1 us three of the eight CI runs stopped as
-* the CPAD's det and off or the PD's fire comparator crossed; with 0.5 us all eight and eight further runs
-* complete, and the held VT/2 moves by under 0.002 % of VOC,FBR.
+* femtofarad comparator nodes, so the limit bounds how far they move in a step at a crossing. A Newton failure
+* there is never retried from the last accepted point, because ngspice evaluates the kit's OSDI models at the
+* failed iterate, so a stop fails at every smaller step (doc/notes.md, whole circuit).
 .param tmax=0.5u
 
 * PEH, a 150 Hz current that turns from VP to VN at tzc
@@ -92,11 +90,9 @@ xctrl VDD 0 por_n RST_N TEST TSEL FS1 FS0 zc vp_hi vn_hi tdone wend arm fire
 * point then failed and fell back to a transient one.
 .ic v(crec_top)={vrec0} v(xtop.H)={h0}
 
-* The FPG's flip and Cp-reset pulses are off at time zero, and the outputs of their level shifts are held
-* low through the operating point. Each shift is a current mirror whose diode node idles on leakage. Gmin
-* stepping loads that node and turns the mirror on, so the stepping path starts with the NVC's reset
-* clamping VP and VN; at ss_cold with VOC,FBR 1.4 V the path folded at 1.9 uS where the clamps let go, and
-* ngspice fell back to a transient operating point that ignores every held state.
+* The FPG's flip and Cp-reset pulses are off at time zero, so the outputs of their level shifts are held low
+* through the operating point. Each shift is a current mirror whose diode node idles on leakage, and gmin
+* stepping, which loads that node, otherwise starts from the NVC's reset clamping VP and VN (doc/notes.md).
 .ic v(xtop.xls.rst_hi)=0 v(xtop.xls.flip_h)=0
 
 * references for the measures
