@@ -6,5 +6,5 @@
 * ngspice fell back to a transient operating point. The sample decks converge without them at every corner,
 * and with them the operating point at ss_cold with VOC,FBR 1.4 V fell back, so only the 1.2 V decks include
 * this file.
-.nodeset v(xtop.xcpad.xzs.yb)=0 v(xtop.xnvc.xsvp.yb)={vdd} v(xtop.xnvc.xsvn.yb)=0
+.nodeset v(xtop.xcpad.xcore.xzs.yb)=0 v(xtop.xnvc.xsvp.yb)={vdd} v(xtop.xnvc.xsvn.yb)=0
 + v(xtop.xfpg.xsdone.yb)=0 v(xtop.xfpg.xswend.yb)=0 v(xtop.xfpg.xspor.yb)=0 v(xtop.xhyst.xst.yb)=0

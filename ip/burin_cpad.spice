@@ -1,6 +1,12 @@
 * burin active diode
 
 .subckt burin_cpad VNVC VREC VDDH VDD VSS ib zc
+xcore VNVC VREC VDDH VDD VSS ib zc gp gp burin_cpad_core
+.ends burin_cpad
+
+* The gate driver's output (gdrv) and the pass device's gate (gp) are apart here, so that a bench can break
+* the gate loop between them.
+.subckt burin_cpad_core VNVC VREC VDDH VDD VSS ib zc gdrv gp
 
 * bias diode and the 20 nA sinks
 * l = 96u puts the sinks in moderate inversion, which cuts their share of the threshold mismatch.
@@ -28,8 +34,8 @@ xma ga ga VREC VREC sg13_hv_pmos w=12u l=12u ng=1
 xmb cmp ga VNVC VREC sg13_hv_pmos w=12u l=12u ng=1
 
 * gate driver on VREC, long devices to bound the crossing current during regulation
-xgp gp cmp VREC VREC sg13_hv_pmos w=2u l=1u ng=1
-xgn gp cmp VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+xgp gdrv cmp VREC VREC sg13_hv_pmos w=2u l=1u ng=1
+xgn gdrv cmp VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 
 * pass device, about 150 ohm at VREC 1.5 V, well at VREC so its body diode rectifies
 xpass VREC gp VNVC VREC sg13_hv_pmos w=100u l=0.45u ng=10
@@ -63,4 +69,4 @@ cw5 det VSS 5f
 cw6 kh VSS 2f
 cw7 zb VSS 2f
 cw8 zs VSS 2f
-.ends burin_cpad
+.ends burin_cpad_core
