@@ -79,10 +79,11 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the zc
 that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside a
 flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from a
-solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block deck,
-and fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit benches
-solve with KLU, abstol 0.1 nA and a 0.5 us step limit (`benches/peh_env.spice`); `doc/notes.md` gives the reason
-for each and what is known of the stops that remain.
+solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block deck
+(`tools/loop.py` that of the active diode's loop bench), and fails the run on a fallback to ngspice's transient
+operating point or on a stop. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 0.5 us step limit
+(`benches/peh_env.spice`), and the active diode's loop bench with 1 fS from every node to ground;
+`doc/notes.md` gives the reason for each and what is known of the stops that remain.
 
 Outside CI, on the schematic:
 
@@ -157,7 +158,7 @@ Both commands install the Python packages of `requirements.txt` first.
 | ip/ | one SPICE subcircuit a block and burin_top.spice, the level that joins them |
 | rtl/, tb/ | the controller and its Icarus testbench |
 | benches/ | ngspice decks, the flip command bench, the whole-circuit environment and whole.toml for the long runs |
-| tools/ | the trim procedure, the controller's XSPICE netlist writer, the waveform measures and the plots |
+| tools/ | the trim procedure, the controller's XSPICE netlist writer, the waveform and loop-margin measures and the plots |
 | signoff/ | burin.toml, the copy of the locked limits, and pending |
 | tests/ | unit tests of the project's own measurements, with their input files in tests/cases/ |
 | doc/ | design review, design notes |

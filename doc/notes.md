@@ -249,6 +249,24 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   to VNVC, and zc came 27 us late. Fix: the wells sit at VREC.
 - **Switched hysteresis sink kicked the bias by 6 mV.** The long gate coupled the falling source into ib. Fix:
   the switch sits on the drain side.
+- **Gate loop with no margin.** cmp and the gate both integrate above a few kHz, and above the zero that the
+  NVC's switches put in series with Cp the plant is flat, so the loop's phase stayed near -180 deg from 20 to
+  300 kHz: -33.4 deg and -1.0 dB at ss_cold with VREC 1.485 V, gain margins of 1.1 to 1.9 dB at tt and ff_hot
+  (cpad_loop, signoff sim, schematic). In the cpad bench at ss_cold, VOC,FBR 0.75 V, the gate swung 1.5 V
+  through the last 500 us of each conduction. Fix: a 6 fF MIM Miller capacitor across the gate driver: at
+  least 50.2 deg and 10.96 dB over 1 to 80 uA at VREC 1.485 and 2.8 V and every corner, a 0.065 V gate swing
+  in that cpad run, zc moved by under 1 us and the reverse charge by under 0.1 % at VOC,FBR 0.75, 1.2 and
+  1.4 V. Attempts not kept: 1 to 8 pF of Miller capacitance, with or without a series resistor, put the
+  crossing at 0.3 to 3 kHz with 30 to 55 deg at 1 uA (30 Mohm in series added a second crossing near 1 MHz),
+  and wound up on the 20 nA node while the gate rested at 0 V, so zc came 320 to 445 us after the reversal
+  with 4 to 35 nC backwards; 2 pF from ga to VREC gave 69 deg but 1.5 dB; 10 to 50 fF from VNVC to cmp did
+  not help; 10 fF and more of Miller capacitance fell under 45 deg at 1 uA and VREC 2.8 V, where the crossing
+  moves into the band in which Cp integrates. At VREC 1.2 V, during start-up, ss_cold stays at -30.4 deg
+  (open in signoff/pending).
+- **Loop bench's operating point at high VREC.** At ss_cold and tt with VREC 2.4 to 2.8 V, gmin and source
+  stepping failed on a singular matrix (the Schmitt triggers' inner nodes idle on leakage), and ngspice fell
+  back to a transient operating point with VNVC 1.8 V under VREC. Fix: 1 fS from every node to ground in that
+  bench, a millionth of the conductance at cmp; where both solved, the margins agreed to 0.1 deg.
 - **Timestep too small in the cpad bench at ss_cold.** The bench's lv inverter on zc had no capacitance on its
   output and switched in picoseconds as the Schmitt output crossed. Fix: 2 fF of wire on that node.
 
