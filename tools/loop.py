@@ -8,35 +8,18 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import MeasureError, check_log  # noqa: E402
+from waves import MeasureError, check_log, read_table, report  # noqa: E402
 
 COLUMNS = ["frequency", "loop_db", "loop_deg"]
 
 
 def load(path):
     """One loop-gain file as (frequency, gain in dB, phase in degrees), the phase taken as continuous."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise MeasureError(f"{path}: columns {' '.join(header)} against {' '.join(COLUMNS)}")
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(COLUMNS):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns against {len(COLUMNS)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 10:
+    header, data = read_table(path)
+    if header != COLUMNS:
+        raise MeasureError(f"{path}: columns {' '.join(header)} against {' '.join(COLUMNS)}")
+    if len(data) < 10:
         raise MeasureError(f"{path}: fewer than ten frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
     if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the frequencies do not rise")
     return data[:, 0], data[:, 1], data[:, 2]
@@ -113,10 +96,7 @@ def main(argv):
         print(f"loop: {error}", file=sys.stderr)
         return 1
     print(f"loop: least phase margin in {pm_name}, least gain margin in {gm_name}")
-    print(f"pm_deg = {pm:.6g}")
-    print(f"f_cross_khz = {pm_at / 1e3:.6g}")
-    print(f"gm_db = {gm:.6g}")
-    print(f"f_180_khz = {gm_at / 1e3:.6g}")
+    report({"pm_deg": pm, "f_cross_khz": pm_at / 1e3, "gm_db": gm, "f_180_khz": gm_at / 1e3})
     return 0
 
 

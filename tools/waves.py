@@ -14,8 +14,8 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+def read_table(path):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as (names, rows), every value finite."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -31,13 +31,19 @@ def load(path):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if rows and not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return header, data
+
+
+def load(path):
+    """A transient wrdata file as {name: array}."""
+    header, data = read_table(path)
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: the first column is not time")
-    if len(rows) < 2:
+    if len(data) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return {short_name(name): data[:, column] for column, name in enumerate(header)}
