@@ -243,7 +243,7 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
      - ss_cold, VREC 1.485 V, 5 uA: the active diode's gate loop crosses 0 dB at 118 kHz with -33 deg
        margin, and the gate oscillates.
      - No stability shown
-     - 6 fF Miller capacitor across the gate driver.
+     - 7.6 fF Miller capacitor across the gate driver.
      - cpad_loop (cpad_phase_margin, cpad_gain_margin)
 
 Review of the planned crossing change

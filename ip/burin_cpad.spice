@@ -37,13 +37,13 @@ xmb cmp ga VNVC VREC sg13_hv_pmos w=12u l=12u ng=1
 xgp gdrv cmp VREC VREC sg13_hv_pmos w=2u l=1u ng=1
 xgn gdrv cmp VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 
-* Miller capacitor across the gate driver, 6 fF
+* Miller capacitor across the gate driver, 7.6 fF
 * It splits the poles of cmp and of the gate: without it both integrate above a few kHz, the loop's phase
 * stays near -180 deg from 20 to 300 kHz, and the gate oscillates through the conduction at ss_cold. 3 to
-* 7 fF give at least 45 deg and 10 dB at VREC 1.485 and 2.8 V; from 10 fF the 0 dB crossing at 1 uA moves
+* 8 fF give at least 45 deg and 10 dB at VREC 1.485 and 2.8 V; from 10 fF the 0 dB crossing at 1 uA moves
 * into the band where Cp integrates, under 45 deg at 2.8 V. More capacitance on the 20 nA node also winds
 * up while the gate rests at 0 V: 1 pF held the pass device on 400 us past the current's reversal.
-xcc gdrv cmp cap_cmim w=2u l=2u
+xcc gdrv cmp cap_cmim w=2.2u l=2.2u
 
 * pass device, about 150 ohm at VREC 1.5 V, well at VREC so its body diode rectifies
 xpass VREC gp VNVC VREC sg13_hv_pmos w=100u l=0.45u ng=10

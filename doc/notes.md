@@ -253,16 +253,20 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   NVC's switches put in series with Cp the plant is flat, so the loop's phase stayed near -180 deg from 20 to
   300 kHz: -33.4 deg and -1.0 dB at ss_cold with VREC 1.485 V, gain margins of 1.1 to 1.9 dB at tt and ff_hot
   (cpad_loop, signoff sim, schematic). In the cpad bench at ss_cold, VOC,FBR 0.75 V, the gate swung 1.5 V
-  through the last 500 us of each conduction. Fix: a 6 fF MIM Miller capacitor across the gate driver: at
-  least 50.2 deg and 10.96 dB over 1 to 80 uA at VREC 1.485 and 2.8 V and every corner, a 0.065 V gate swing
+  through the last 500 us of each conduction. Fix: a 7.6 fF MIM Miller capacitor across the gate driver: at
+  least 47.3 deg and 11.97 dB over 1 to 80 uA at VREC 1.485 and 2.8 V and every corner, a 0.070 V gate swing
   in that cpad run, zc moved by under 1 us and the reverse charge by under 0.1 % at VOC,FBR 0.75, 1.2 and
   1.4 V. Attempts not kept: 1 to 8 pF of Miller capacitance, with or without a series resistor, put the
   crossing at 0.3 to 3 kHz with 30 to 55 deg at 1 uA (30 Mohm in series added a second crossing near 1 MHz),
   and wound up on the 20 nA node while the gate rested at 0 V, so zc came 320 to 445 us after the reversal
   with 4 to 35 nC backwards; 2 pF from ga to VREC gave 69 deg but 1.5 dB; 10 to 50 fF from VNVC to cmp did
   not help; 10 fF and more of Miller capacitance fell under 45 deg at 1 uA and VREC 2.8 V, where the crossing
-  moves into the band in which Cp integrates. At VREC 1.2 V, during start-up, ss_cold stays at -30.4 deg
+  moves into the band in which Cp integrates. At VREC 1.2 V, during start-up, ss_cold stays at -14.2 deg
   (open in signoff/pending).
+- **A sample-run stop with 6.3 fF.** With the Miller capacitor at 2 x 2 um the sample run at tt, VOC,FBR
+  0.75 V, stopped at 3.777 ms as the CPAD's flag set (det and off crossing, then a singular matrix reported at an
+  FPG trim inverter). With 1.8, 2.02 and 2.2 um the same deck ran past 4.5 ms. 2.2 um (7.6 fF) was kept for
+  its gain margin; the choice moves that stop and mends nothing, and the crossing stays in whole_circuit_stops.
 - **Loop bench's operating point at high VREC.** At ss_cold and tt with VREC 2.4 to 2.8 V, gmin and source
   stepping failed on a singular matrix (the Schmitt triggers' inner nodes idle on leakage), and ngspice fell
   back to a transient operating point with VNVC 1.8 V under VREC. Fix: 1 fS from every node to ground in that
