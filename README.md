@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit d39f69e, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 2c68ffe, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
@@ -41,9 +41,9 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 | 0.48521 | cycles | ss_cold voc=1.4 | 0.47002 | 0.48521 | met on the schematic |
-| stretch: sampling within 0.55 cycle | at most 0.55 | 0.48521 | cycles | ss_cold voc=1.4 | 0.47002 | 0.48521 | met on the schematic (stretch) |
-| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 | -1.4619 | % | ff_hot voc=0.75 | -1.4619 | -1.0586 | met on the schematic |
+| sampling pulse ends after the flip that starts it, in vibration cycles (fp 150 Hz), transistors | at most 0.6 | 0.4852 | cycles | ss_cold voc=1.4 | 0.47006 | 0.4852 | met on the schematic |
+| stretch: sampling within 0.55 cycle | at most 0.55 | 0.4852 | cycles | ss_cold voc=1.4 | 0.47006 | 0.4852 | met on the schematic (stretch) |
+| held VT/2 at the end of the hold against VOC,FBR, no offset trim, transistors | at least -3, at most 3 | -1.4586 | % | ff_hot voc=0.75 | -1.4586 | -1.0587 | met on the schematic |
 | held VT/2 against VOC,FBR at 3-sigma mismatch (fixed seeds), transistors | at least -5, at most 5 |  | % |  |  |  | not measured |
 | coil current when the flip pulse ends, with the 27 C trim code, transistors | at most 20 | 6.46 | % of peak | tt voc=1.4 | 0.84 | 6.46 | met on the schematic |
 | flipping efficiency \|V after\| / \|V before\|, with the 27 C trim code, transistors | at least 0.6 | 0.6696 |  | ss_cold voc=1.4 | 0.6696 | 0.7271 | met on the schematic |
@@ -64,7 +64,7 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 | worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| sampling pulse ends after the flip that starts it, previous sample held on M and H, 85 C, VDD 1.32 V, VDDH 3.6 V, transistors | at most 0.6 | 0.4822 | cycles | ss_cold temp=85 vdd=1.32 vddh=3.6 voc=1.4 | 0.48068 | 0.4822 | met on the schematic |
+| sampling pulse ends after the flip that starts it, previous sample held on M and H, 85 C, VDD 1.32 V, VDDH 3.6 V, transistors | at most 0.6 | 0.48228 | cycles | ss_cold temp=85 vdd=1.32 vddh=3.6 voc=1.4 | 0.48074 | 0.48228 | met on the schematic |
 | lowest VP through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0047142 | V | ss_cold voc=0.75 | -0.0047142 | -0.0025201 | met on the schematic |
 | lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0046817 | V | ss_cold voc=0.75 | -0.0046817 | -0.0018725 | met on the schematic |
 | lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
@@ -74,7 +74,9 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 | power-on reset held after VDD reaches 90 % on a 10 us ramp from 0 V, FPG, transistors | at least 2 | 13.936 | us | ff_hot ramp_us=10 | 13.936 | 44.37 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a second 10 us ramp, after a 10 us fall and 1 ms at 0 V, FPG, transistors | at least 2 | 13.178 | us | ff_hot ramp_us=10 | 13.178 | 17.551 | met on the schematic |
 | VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
-| regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.3416 | mV | ss_cold, 3sigma of 20 samples | 3.3416 | 8.0925 | met on the schematic |
+| regulation threshold minus reversal-flag threshold of the active diode, mean less 3 sigma (fixed seeds), transistors | at least 0 | 3.2298 | mV | ss_cold, 3sigma of 20 samples | 3.2298 | 8.0531 | met on the schematic |
+| phase margin of the active diode's gate loop, least over 1 to 80 uA from the PEH, VREC held, transistors | at least 45 | 47.342 | deg | ss_cold vrec=2.8 | 47.342 | 74.363 | met on the schematic |
+| gain margin of the active diode's gate loop, least over 1 to 80 uA from the PEH, VREC held, transistors | at least 10 | 11.966 | dB | ss_cold vrec=1.485 | 11.966 | 31.768 | met on the schematic |
 
 The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the zc
 that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside a
@@ -104,20 +106,21 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 7.6 minutes on 8 cores and 49.4 CPU-minutes (wall and user time of the whole `.ci/run`, measured
+The run took 8.0 minutes on 8 cores and 53.8 CPU-minutes (wall and user time of the whole `.ci/run`, measured
 with `/usr/bin/time`). The minutes below are the time of each bench's runs, from each run's command file to its
 last output file in its run folder, summed over the runs.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 8 | 25.8 |
-| flip | 6 | 13.8 |
-| powerup | 3 | 4.1 |
-| droop | 6 | 1.6 |
+| sample | 8 | 28.0 |
+| flip | 6 | 14.5 |
+| powerup | 3 | 4.3 |
+| droop | 6 | 1.7 |
 | cpad_gap | 60 | 1.4 |
+| cpad_loop | 6 | 1.1 |
 | hyst | 6 | 1.0 |
-| startup, por, nvc | 18 | 1.7 |
-| pd_loop, follower_loop, testbuf_loop | 9 | 0.2 |
+| startup, por, nvc | 18 | 1.8 |
+| pd_loop, follower_loop, testbuf_loop | 9 | 0.3 |
 | ctrl | 1 | under 0.1 |
 
 In the sample deck at tt (tree of commit 76a1d45, schematic) the first 3 ms cost 112 CPU-seconds at the 1 us
