@@ -59,8 +59,10 @@ czcoff zcoff 0 2f
 
 * Loop gain by the Middlebrook-Tian method: a voltage run gives Tv = -v(gdrv)/v(gp), a current run
 * Ti = -i(vinj)/i(vix), and T = (Tv Ti - 1)/(Tv + Ti + 2). Each PEH current writes its T in dB and its
-* phase in degrees to loop_<current>, from which tools/waves.py takes the phase margin at every 0 dB
-* crossing. The drop VNVC - VREC at each operating point shows that the pass device regulates.
+* phase in degrees to loop_<current>, from which tools/loop.py takes the phase margin at every 0 dB
+* crossing and the gain margin at every -180 deg crossing. Up to 20 uA the loop must cross 0 dB; at 40 and
+* 80 uA the gate may rest at 0 V with the pass device fully on, and the loop gain then stays far below 0 dB.
+* The log gives VNVC - VREC and the gate voltage at each operating point.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -89,13 +89,15 @@ def test_least_margin_in_either_order(tmp_path):
 
 
 def test_railed_loop_has_no_margin(tmp_path):
-    print("loop: a loop below 0 dB everywhere gives no margin, and alone it fails")
+    print("loop: a loop below 0 dB everywhere gives no margin; it fails unless it may rail, and alone")
     railed = write(tmp_path / "loop_railed", poles(1e-6, 10) * -1)
     assert loop.margins(*loop.load(railed)) == ([], [])
     with pytest.raises(MeasureError, match="never regulates"):
-        loop.worst([railed])
+        loop.worst([], [railed])
     live = write(tmp_path / "loop_live", poles(1000, 100, 1e5, 1e7))
-    assert loop.worst([railed, live]) == loop.worst([live])
+    assert loop.worst([live], [railed]) == loop.worst([live])
+    with pytest.raises(MeasureError, match="does not regulate"):
+        loop.worst([live, railed])
 
 
 def test_bad_loops_fail(tmp_path):
@@ -129,3 +131,9 @@ def test_command(tmp_path):
     assert run.returncode == 1 and "transient one" in run.stderr
     run = subprocess.run(command[:2] + ["loop_3u"], capture_output=True, text=True, env=environment)
     assert run.returncode == 1
+    shutil.copy(os.path.join(CASES, "op_converged.log"), tmp_path / "run.log")
+    write(tmp_path / "loop_80u", poles(1e-6, 10))
+    run = subprocess.run(command + ["loop_80u"], capture_output=True, text=True, env=environment)
+    assert run.returncode == 1 and "does not regulate" in run.stderr
+    run = subprocess.run(command + ["--may-rail", "loop_80u"], capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr

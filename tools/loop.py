@@ -34,8 +34,7 @@ def margins(frequency, gain_db, phase_deg):
     180 + phase at a gain crossing, and -gain at a phase crossing of -180 deg (or any odd multiple), both
     interpolated linearly against log frequency. Returns ([(f, pm)], [(f, gm)]), both empty when the gain
     stays below 0 dB at every frequency (a loop whose output stage is at its rail, which no phase can
-    make unstable). A gain above 0 dB at the
-    highest frequency fails: the sweep ends before the loop does."""
+    make unstable). A gain above 0 dB at the highest frequency fails: the sweep ends before the loop does."""
     if np.all(gain_db < 0):
         return [], []
     phase = phase_deg - 360.0 * math.floor((phase_deg[0] + 180.0) / 360.0)
@@ -60,13 +59,18 @@ def margins(frequency, gain_db, phase_deg):
     return phase_margins, gain_margins
 
 
-def worst(paths):
-    """The least phase and gain margins over every file, with where they occur."""
+def worst(paths, may_rail=()):
+    """The least phase and gain margins over every file, with where they occur.
+
+    Only the files in may_rail may stay below 0 dB at every frequency: in any other a loop that never
+    crosses 0 dB is an operating point that does not regulate, and fails."""
     least_pm = least_gm = None
-    for path in paths:
+    for path in list(paths) + list(may_rail):
         phase_margins, gain_margins = margins(*load(path))
         name = os.path.basename(path)
         if not phase_margins:
+            if path not in may_rail:
+                raise MeasureError(f"{name}: gain below 0 dB at every frequency, so the loop does not regulate")
             print(f"loop: {name}: gain below 0 dB at every frequency, no margin", flush=True)
         for at, value in phase_margins:
             print(f"loop: {name}: 0 dB at {at / 1e3:.4g} kHz, phase margin {value:.2f} deg", flush=True)
@@ -84,14 +88,18 @@ def worst(paths):
 
 
 def main(argv):
-    if len(argv) < 2:
-        print("usage: loop.py LOOP_FILE...", file=sys.stderr)
+    names = argv[1:]
+    railing = names[names.index("--may-rail") + 1:] if "--may-rail" in names else []
+    regulating = names[:names.index("--may-rail")] if "--may-rail" in names else names
+    if not regulating:
+        print("usage: loop.py LOOP_FILE... [--may-rail LOOP_FILE...]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = [path if os.path.isabs(path) else os.path.join(folder, path) for path in argv[1:]]
+    paths = [path if os.path.isabs(path) else os.path.join(folder, path) for path in regulating]
+    rails = [path if os.path.isabs(path) else os.path.join(folder, path) for path in railing]
     try:
         check_log(os.path.join(os.path.dirname(os.path.abspath(paths[0])), "run.log"))
-        (pm, pm_at, pm_name), (gm, gm_at, gm_name) = worst(paths)
+        (pm, pm_at, pm_name), (gm, gm_at, gm_name) = worst(paths, rails)
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
