@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit 2c68ffe, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit eb3d7ad, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
@@ -106,19 +106,19 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 8.0 minutes on 8 cores and 53.8 CPU-minutes (wall and user time of the whole `.ci/run`, measured
+The run took 8.2 minutes on 8 cores and 54.2 CPU-minutes (wall and user time of the whole `.ci/run`, measured
 with `/usr/bin/time`). The minutes below are the time of each bench's runs, from each run's command file to its
 last output file in its run folder, summed over the runs.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 8 | 28.0 |
-| flip | 6 | 14.5 |
-| powerup | 3 | 4.3 |
-| droop | 6 | 1.7 |
+| sample | 8 | 27.7 |
+| flip | 6 | 14.6 |
+| powerup | 3 | 4.7 |
+| droop | 6 | 1.8 |
 | cpad_gap | 60 | 1.4 |
+| hyst | 6 | 1.1 |
 | cpad_loop | 6 | 1.1 |
-| hyst | 6 | 1.0 |
 | startup, por, nvc | 18 | 1.8 |
 | pd_loop, follower_loop, testbuf_loop | 9 | 0.3 |
 | ctrl | 1 | under 0.1 |
