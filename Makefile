@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all setup rtl test signoff check demo whole clean
+.PHONY: all setup pending rtl test signoff check demo whole clean
 
 all: rtl
 
@@ -31,7 +31,13 @@ test: rtl
 signoff: rtl
 	signoff run signoff/burin.toml
 
+# every open item, also those that signoff does not read (keys with no colon), printed before the checks
+pending:
+	@echo "== open items (signoff/pending)"
+	@sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
+
 check: setup
+	$(MAKE) pending
 	$(MAKE) rtl
 	$(MAKE) test
 	$(MAKE) signoff

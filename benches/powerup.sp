@@ -1,4 +1,4 @@
-burin logic supply cycled inside a flip, with Cp and the reservoir charged
+burin logic supply cycled as the PEH current turns, with Cp and the reservoir charged
 
 .param voc=1.2 code=8 test=1 ttest=1 test_after=1 trst=20u tzc=0.3m
 .param vrec0={0.97*2*voc} h0={voc}
@@ -7,9 +7,10 @@ burin logic supply cycled inside a flip, with Cp and the reservoir charged
 .include peh_env.spice
 .include start_states.spice
 
-* VDD falls 2 us into the flip at tzc, stays off for 20 us and ramps back in 20 us, while VDDH, Cp and the
-* reservoir stay charged. The power-on reset must clear the one-shot that was cut, so that no flip, Cp reset
-* or sample comes without its cause, and the flips must resume at the next current zero.
+* VDD falls 2 us after the PEH current turns at tzc, stays off for 20 us and ramps back in 20 us, while VDDH, Cp
+* and the reservoir stay charged; no flip, Cp reset or sample may come without its cause. The zc comes 116 to
+* 126 us after tzc (CI run of eef58e8), so the cut ends before the first flip; a cut inside a flip is open in
+* signoff/pending (powerup_cut_in_flip).
 .param vdd_off={tzc+2u} vdd_on={tzc+24u} vdd_ramp=20u
 .tran 5u {tzc+3.7m} 0 {tmax}
 .save v(vbf) v(skip) v(vmp) v(vpd) v(zc) v(wend) v(xtop.gn) v(xtop.rst_h) v(por_n) v(VP) v(VN) v(LA) v(LB)

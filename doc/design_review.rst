@@ -148,7 +148,8 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
        -0.25 V; 60 of 120 mismatch runs stopped there.
      - Blocks every whole-circuit row
      - The one-shot state is logic in the controller, cleared by the FPG's power-on reset (por_n).
-     - powerup (VDD cycled inside a flip, extra_events), every whole-circuit bench
+     - powerup (extra_events, VDD cycled before the first flip), every whole-circuit bench; the cut inside a
+       flip is open in signoff/pending
    * - R13
      - The transients stopped at the active diode's first turn-on, where a kit flip-flop in the FPG set with
        no clock edge, and later at flip starts.
@@ -245,6 +246,12 @@ for them (R17 to R21), and of the review of the logic partition that followed (R
      - No stability shown
      - 7.6 fF Miller capacitor across the gate driver.
      - cpad_loop (cpad_phase_margin, cpad_gain_margin)
+   * - H3
+     - Flip ending a VN-high half cycle, divider on VP: VN crosses 0 V before VP reaches a threshold, so VN
+       and LB fall below ground on a drain junction.
+     - Substrate injection
+     - None yet.
+     - Open in signoff/pending (flip_v_min_vn_high)
 
 Review of the planned crossing change
 -------------------------------------

@@ -37,7 +37,9 @@ kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40
 (1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
 their passives) at 85 C with VDD 1.32 V and VDDH 3.6 V. No block is drawn yet, so no figure comes from an extracted
 layout, and the real-number model is not written yet. The rows after the controller flow are the project's own. The
-verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pending`. One status differs from
+that table, that of the lowest terminal voltage through a flip: signoff judges the row on the one flip that its
+bench runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +69,7 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 | sampling pulse ends after the flip that starts it, previous sample held on M and H, 85 C, VDD 1.32 V, VDDH 3.6 V, transistors | at most 0.6 | 0.48228 | cycles | ss_cold temp=85 vdd=1.32 vddh=3.6 voc=1.4 | 0.48074 | 0.48228 | met on the schematic |
 | lowest VP through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0047142 | V | ss_cold voc=0.75 | -0.0047142 | -0.0025201 | met on the schematic |
 | lowest VN through the Cp reset and the following 3 us, NVC with its level shifters and flip switches, transistors | at least -0.3 | -0.0046817 | V | ss_cold voc=0.75 | -0.0046817 | -0.0018725 | met on the schematic |
-| lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | met on the schematic |
+| lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | fails on the flip that ends a VN-high half cycle (signoff/pending); the figures cover only the flip that ends a VP-high half cycle |
 | highest of VP, VN, LA and LB above VDDH through a flip with the 27 C code, its opening and the 20 us after, transistors | at most 0.3 | -0.194 | V | ss_cold voc=1.4 | -2.0765 | -0.194 | met on the schematic |
 | one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 | 0 |  | tt voc=0.75 | 0 | 0 | met on the schematic |
 | one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -79,13 +81,15 @@ verdict of that run was SIGNOFF OPEN: every failing row is listed in `signoff/pe
 | gain margin of the active diode's gate loop, least over 1 to 80 uA from the PEH, VREC held, transistors | at least 10 | 11.966 | dB | ss_cold vrec=1.485 | 11.966 | 31.768 | met on the schematic |
 
 The sample rows come from the whole circuit, burin_top with the controller as XSPICE gates, run from before the zc
-that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD inside a
-flip. Both give no one-shot, flip, Cp reset or sample without its cause at any corner. Every bench starts from a
-solved DC operating point: `tools/waves.py` reads the log of each whole-circuit run and of each plain block deck
-(`tools/loop.py` that of the active diode's loop bench), and fails the run on a fallback to ngspice's transient
-operating point or on a stop. The whole-circuit benches solve with KLU, abstol 0.1 nA and a 0.5 us step limit
-(`benches/peh_env.spice`), and the active diode's loop bench with 1 fS from every node to ground;
-`doc/notes.md` gives the reason for each and what is known of the stops that remain.
+that raises the sample request to the next sample's Cp reset, about 10.6 ms. The power-up run cuts VDD as the PEH
+current turns, before the first flip, so no cut inside a flip is judged yet (signoff/pending, powerup_cut_in_flip).
+Both give no one-shot, flip, Cp reset or sample without its cause at any corner. After a cut inside a flip no
+flip follows, because the unflipped PEH stays below VREC, so the harvest stalls until the restart window (open in
+signoff/pending) is built. Every bench starts from a solved DC operating point: `tools/waves.py` reads the log of
+each whole-circuit run and of each plain block deck (`tools/loop.py` that of the active diode's loop bench), and
+fails the run on a fallback to ngspice's transient operating point or on a stop. The whole-circuit benches solve
+with KLU, abstol 0.1 nA and a 0.5 us step limit (`benches/peh_env.spice`), and the active diode's loop bench with
+1 fS from every node to ground; `doc/notes.md` gives the reason for each and what is known of the stops that remain.
 
 Outside CI, on the schematic:
 
@@ -144,8 +148,8 @@ target fails:
 
     make demo
 
-Run the tests (set-up, the controller build, the unit tests and `signoff run` on `signoff/burin.toml`), as CI
-does:
+Run the tests (set-up, the list of open items, the controller build, the unit tests and `signoff run` on
+`signoff/burin.toml`), as CI does:
 
     make check
 

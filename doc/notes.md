@@ -26,7 +26,13 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   1 MHz for 15 us, threw LA to 3.7 V and VP to -0.53 V, and cost the whole-circuit benches about 15,000 steps a
   flip. Fix: a 100 um coil switch across LA and LB closes a stage before S1 and S2 open and takes the residual
   current, and NMOS devices hold LA and LB at VSS between flips. The flip bench now runs 30 us past the opening
-  and its lowest terminal voltage is -0.09 to -0.13 V at every corner.
+  and its lowest terminal voltage is -0.09 to -0.13 V at every corner, on the flip that ends a VP-high half cycle.
+- **The flip that ends a VN-high half cycle drives VN and LB below ground.** With VP loaded by the sampling
+  divider as in burin_top, VN falls through 0 V before VP has risen to a threshold, so neither cross-coupled NMOS
+  of the NVC holds a terminal, and VN and LB go below ground on a drain junction while the coil carries its peak
+  current, at tt, ss_cold and ff_hot over VOC,FBR 0.75 to 1.4 V; in normal mode that is every other flip. The flip
+  bench runs only the flip that ends a VP-high half cycle, with nothing on VP but the switches, so its own row
+  flip_v_min passed. Not mended: open in signoff/pending (flip_v_min_vn_high) with no figure from a project bench.
 - **Coil switch to VSS pulled the PEH below ground.** In the few ns that the coil switch overlapped S1 and S2,
   a path from LA to VSS pulled the floating PEH terminal down through the NVC. Fix: the switch sits across the
   coil, and the holding devices to VSS close only after S1 and S2 have opened.
@@ -46,8 +52,8 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **skip and vbf raced at the one-shot start.** Fix: flip and rst decode from a delayed vbf, so skip has settled
   before either rises.
 - **Power-on reset missed a short VDD cycle.** Fix: a clamp pulls the reset node to VSS as VDD falls, so a 1 ms
-  cut re-arms it. On a 10 ms ramp the release comes at 0.39 V at ss_cold after a cut, under the 0.45 V own row,
-  which stays open.
+  cut re-arms it. On a 10 ms ramp after a 10 ms fall and 1 ms at 0 V the release comes at 0.39 V at ss_cold,
+  under the 0.45 V own row, and after a faster cut (a 10 us fall) it comes lower; the item stays open.
 - **NVC operating point failed.** ngspice's default rshunt let floating gates drift in the operating point. Fix:
   the NVC bench sets rshunt to 1e14 ohm, far above every device's leakage.
 
@@ -216,6 +222,15 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
   1.4 V, with vpd 7.4 us before and 2.1 us after the VP peak.
 - **Measures must not rest on one-shot counts.** The sample and power benches find their windows from the edges
   of vmp.
+- **The power-up run cut VDD before the first flip, not inside it.** The deck cuts VDD 2 us after tzc, where the
+  PEH current turns, but the zc comes 116 to 126 us later, so in the CI run of eef58e8 VDD was back at full 72 to
+  82 us before the first flip at every corner (VOC,FBR 1.2 V, VREC near 2.3 V), and a flip and a Cp reset
+  followed with their causes. A copy of that run's deck at tt with the cut 2 us into the flip (vdd_off 0.4227 ms)
+  stopped at 0.4354 ms, timestep too small, cause unrecorded. After a cut inside a flip, the flip stops half way
+  and no flip, zc or sample follows: the unflipped PEH stays below VREC, so the active diode never conducts
+  again, and the harvest stalls until VREC has drained to the PEH's swing; that was seen in a run outside the
+  project's benches, not repeated here. Not mended: open in signoff/pending (powerup_cut_in_flip,
+  ctrl_restart_window).
 
 ## Bias
 
