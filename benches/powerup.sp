@@ -9,7 +9,7 @@ burin logic supply cycled as the PEH current turns, with Cp and the reservoir ch
 
 * VDD falls 2 us after the PEH current turns at tzc, stays off for 20 us and ramps back in 20 us, while VDDH, Cp
 * and the reservoir stay charged; no flip, Cp reset or sample may come without its cause. The zc comes 116 to
-* 126 us after tzc (CI run of eef58e8), so the cut ends before the first flip; a cut inside a flip is open in
+* 126 us after tzc (CI run of ac8d096), so the cut ends before the first flip; a cut inside a flip is open in
 * signoff/pending (powerup_cut_in_flip).
 .param vdd_off={tzc+2u} vdd_on={tzc+24u} vdd_ramp=20u
 .tran 5u {tzc+3.7m} 0 {tmax}

@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit eb3d7ad, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit ac8d096, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
@@ -72,7 +72,7 @@ bench runs.
 | lowest of VP, VN, LA and LB through a flip with the 27 C code, its opening and the 20 us after, transistors | at least -0.3 | -0.1263 | V | ff_hot voc=1.4 | -0.1263 | -0.0913 | fails on the flip that ends a VN-high half cycle (signoff/pending); the figures cover only the flip that ends a VP-high half cycle |
 | highest of VP, VN, LA and LB above VDDH through a flip with the 27 C code, its opening and the 20 us after, transistors | at most 0.3 | -0.194 | V | ss_cold voc=1.4 | -2.0765 | -0.194 | met on the schematic |
 | one-shots, flips, Cp resets and samples with no cause in the sample run, transistors | at most 0 | 0 |  | tt voc=0.75 | 0 | 0 | met on the schematic |
-| one-shots, flips, Cp resets and samples with no cause after VDD is cut inside a flip and restored, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| one-shots, flips, Cp resets and samples with no cause after VDD is cut as the PEH current turns, before the first flip, and restored, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a 10 us ramp from 0 V, FPG, transistors | at least 2 | 13.936 | us | ff_hot ramp_us=10 | 13.936 | 44.37 | met on the schematic |
 | power-on reset held after VDD reaches 90 % on a second 10 us ramp, after a 10 us fall and 1 ms at 0 V, FPG, transistors | at least 2 | 13.178 | us | ff_hot ramp_us=10 | 13.178 | 17.551 | met on the schematic |
 | VDD at the release of the power-on reset on a 10 ms ramp from 0 V, FPG, transistors | at least 0.45 | 0.50419 | V | ff_hot ramp_us=10000 | 0.50419 | 0.76344 | met on the schematic |
@@ -110,20 +110,20 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 8.2 minutes on 8 cores and 54.2 CPU-minutes (wall and user time of the whole `.ci/run`, measured
+The run took 8.6 minutes on 8 cores and 56.6 CPU-minutes (wall and user time of the whole `.ci/run`, measured
 with `/usr/bin/time`). The minutes below are the time of each bench's runs, from each run's command file to its
 last output file in its run folder, summed over the runs.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 8 | 27.7 |
-| flip | 6 | 14.6 |
-| powerup | 3 | 4.7 |
-| droop | 6 | 1.8 |
+| sample | 8 | 29.1 |
+| flip | 6 | 15.4 |
+| powerup | 3 | 4.6 |
+| droop | 6 | 1.9 |
 | cpad_gap | 60 | 1.4 |
-| hyst | 6 | 1.1 |
+| hyst | 6 | 1.2 |
 | cpad_loop | 6 | 1.1 |
-| startup, por, nvc | 18 | 1.8 |
+| startup, por, nvc | 18 | 1.9 |
 | pd_loop, follower_loop, testbuf_loop | 9 | 0.3 |
 | ctrl | 1 | under 0.1 |
 

@@ -223,7 +223,7 @@ netlist. Figures are from schematic simulations through `signoff sim` unless the
 - **Measures must not rest on one-shot counts.** The sample and power benches find their windows from the edges
   of vmp.
 - **The power-up run cut VDD before the first flip, not inside it.** The deck cuts VDD 2 us after tzc, where the
-  PEH current turns, but the zc comes 116 to 126 us later, so in the CI run of eef58e8 VDD was back at full 72 to
+  PEH current turns, but the zc comes 116 to 126 us later, so in the CI run of ac8d096 VDD was back at full 72 to
   82 us before the first flip at every corner (VOC,FBR 1.2 V, VREC near 2.3 V), and a flip and a Cp reset
   followed with their causes. A copy of that run's deck at tt with the cut 2 us into the flip (vdd_off 0.4227 ms)
   stopped at 0.4354 ms, timestep too small, cause unrecorded. After a cut inside a flip, the flip stops half way
