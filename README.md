@@ -31,7 +31,7 @@ controller run from VDD (1.08 to 1.32 V).
 
 ## Results
 
-The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit ac8d096, run in a
+The table below is `spec/table.md` of `make check` (`signoff run signoff/burin.toml`) on commit e7a4db2, run in a
 fresh clone with an empty HOME. Every figure in it comes from the schematic, simulated as transistors with the
 kit's models at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 3.6 V, 85 C, passives bcs). The sampling row at 85 C runs typical and slow transistors (tt and ss_cold with
@@ -110,21 +110,21 @@ sampling chain's mismatch runs.
 
 ### CPU time
 
-The run took 8.6 minutes on 8 cores and 56.6 CPU-minutes (wall and user time of the whole `.ci/run`, measured
+The run took 8.8 minutes on 8 cores and 58.8 CPU-minutes (wall and user time of the whole `.ci/run`, measured
 with `/usr/bin/time`). The minutes below are the time of each bench's runs, from each run's command file to its
 last output file in its run folder, summed over the runs.
 
 | bench | runs | minutes |
 |---|---|---|
-| sample | 8 | 29.1 |
-| flip | 6 | 15.4 |
-| powerup | 3 | 4.6 |
-| droop | 6 | 1.9 |
-| cpad_gap | 60 | 1.4 |
-| hyst | 6 | 1.2 |
-| cpad_loop | 6 | 1.1 |
-| startup, por, nvc | 18 | 1.9 |
-| pd_loop, follower_loop, testbuf_loop | 9 | 0.3 |
+| sample | 8 | 30.8 |
+| flip | 6 | 15.5 |
+| powerup | 3 | 4.9 |
+| cpad_gap | 60 | 1.8 |
+| droop | 6 | 1.7 |
+| cpad_loop | 6 | 1.3 |
+| hyst | 6 | 1.0 |
+| startup, por, nvc | 18 | 1.8 |
+| pd_loop, follower_loop, testbuf_loop | 9 | 0.2 |
 | ctrl | 1 | under 0.1 |
 
 In the sample deck at tt (tree of commit 76a1d45, schematic) the first 3 ms cost 112 CPU-seconds at the 1 us
